@@ -1,0 +1,77 @@
+# ---------------------------------------------------------------------------
+# Makefile   builds, benches and checks of kaiboost
+# ---------------------------------------------------------------------------
+
+PDK_ROOT ?= /opt/pdk
+PYTHON   ?= python3
+CONFIG   := signoff/kaiboost.toml
+XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
+STDCELL  := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell
+LIBERTY  := $(STDCELL)/lib/sg13g2_stdcell_typ_1p20V_25C.lib
+
+CELLS    := $(basename $(notdir $(wildcard cells/*.sch)))
+NETLISTS := $(addprefix build/xschem/,$(addsuffix .spice,$(CELLS)))
+
+.PHONY: all netlist logic clean test boost
+
+all: netlist logic
+
+# ---------------------------------------------------------------------------
+# Leaf netlists
+# ---------------------------------------------------------------------------
+
+netlist: $(NETLISTS)
+
+# xschem writes the subcircuit in the symbol's pin order. Parallel runs
+# keep their undo buffers in memory, since several starting at once can
+# otherwise exit 1 or cut a netlist short.
+build/xschem/%.spice: cells/%.sch cells/%.sym
+	@mkdir -p $(@D) $(HOME)/.xschem
+	xschem -n -s -q -x --rcfile $(XSCHEMRC) \
+	  --tcl 'set undo_type memory; set top_is_subckt 1' -o $(CURDIR)/$(@D) $<
+	@grep -q '^\.subckt $*' $@ || { echo "no subcircuit in $@"; rm -f $@; exit 1; }
+
+# ---------------------------------------------------------------------------
+# Calibration logic in kit cells
+# ---------------------------------------------------------------------------
+
+SYNTH := read_slang rtl/kaiboost_cal.sv; synth -top kaiboost_cal -flatten;
+SYNTH += dfflibmap -liberty $(LIBERTY); abc -liberty $(LIBERTY); opt_clean -purge;
+SYNTH += stat -liberty $(LIBERTY);
+
+logic: build/logic/kaiboost_cal.spice
+
+build/logic/kaiboost_cal.json: rtl/kaiboost_cal.sv
+	@mkdir -p $(@D)
+	yosys -q -l build/logic/synth.log -p '$(SYNTH) write_json $@'
+
+build/logic/kaiboost_cal.spice: build/logic/kaiboost_cal.json kaiboost/netlist.py
+	$(PYTHON) -m kaiboost.netlist $< $(STDCELL)/spice/sg13g2_stdcell.spice $@
+
+# ---------------------------------------------------------------------------
+# Converter at 200 mV, typical
+# ---------------------------------------------------------------------------
+
+boost: netlist logic
+	signoff sim $(CONFIG) boost --corner typical
+
+# ---------------------------------------------------------------------------
+# Tests and sign-off
+# ---------------------------------------------------------------------------
+
+test: netlist logic
+	$(PYTHON) -m pytest -q tests
+	signoff run $(CONFIG)
+
+# ---------------------------------------------------------------------------
+# Block benches at typical
+# ---------------------------------------------------------------------------
+
+BLOCK_BENCHES := switches drivers oneshot ladder bias powerup comparator deadtime startup
+
+.PHONY: $(addprefix bench-,$(BLOCK_BENCHES))
+$(addprefix bench-,$(BLOCK_BENCHES)): bench-%: netlist
+	signoff sim $(CONFIG) $* --corner typical
+
+clean:
+	rm -rf build

@@ -1,0 +1,81 @@
+# ---------------------------------------------------------------------------
+# test_boost.py   accounting of the whole-converter bench
+# ---------------------------------------------------------------------------
+
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from kaiboost import boost
+from kaiboost.measure import MeasureError
+
+CYCLES = 16
+VDD = 1.2
+
+
+def _run():
+    return boost.Run(voc=0.2, cycles=CYCLES, vdd=VDD, folder=Path("."), header=Path("h"), netlist=Path("n"))
+
+
+def _waves(residual=0.4e-3, store_current=10e-6, stop=None):
+    stop = stop or boost.FIRST_EDGE + CYCLES * boost.PERIOD + 2e-6
+    time = np.arange(0, stop, 10e-9)
+    phase = (time - boost.FIRST_EDGE) % boost.PERIOD
+    active = time >= boost.FIRST_EDGE
+    current = np.where(active & (phase < 1e-6), 10e-3 * phase / 1e-6, 0.0)
+    falling = active & (phase >= 1e-6) & (phase < 1.2e-6)
+    current[falling] = 10e-3 - (10e-3 - residual) * (phase[falling] - 1e-6) / 0.2e-6
+    current[active & (phase >= 1.2e-6) & (phase < 1.3e-6)] = residual
+    gate = np.where(falling, 0.0, VDD)
+    high, low = np.full_like(time, VDD), np.zeros_like(time)
+    return {
+        "time": time,
+        "v(store)": np.full_like(time, VDD),
+        "i(vstore)": np.full_like(time, store_current),
+        "v(gen)": np.full_like(time, 0.1),
+        "i(vsource)": np.full_like(time, 0.3e-3),
+        "i(vctrl)": np.full_like(time, 0.5e-6),
+        "i(vind)": current,
+        "v(xdut.gp)": gate,
+        "v(lx)": np.where(falling, 1.3, 0.1),
+        "v(code0)": low, "v(code1)": low, "v(code2)": low, "v(code3)": low, "v(code4)": high,
+    }
+
+
+def test_energy_accounting_charges_the_logic():
+    words, result = boost.figures(_run(), _waves(), 120e3, logic_uw=1.2)
+    assert result["p_source_uw"] == pytest.approx(30, rel=1e-3)
+    assert result["p_store_uw"] == pytest.approx(24 - 1.2, rel=1e-3)
+    assert result["efficiency_pct"] == pytest.approx(76, rel=1e-3)
+    assert result["control_uw"] == pytest.approx(0.6 + 1.2, rel=1e-3)
+    # 20 uA for 50 us is 1000 pC a cycle, less 1.2 uW for 50 us at 1.2 V
+    assert result["net_charge_pc"] == pytest.approx(1000 - 50, rel=1e-3)
+    assert words == [16] * CYCLES
+
+
+def test_discharging_storage_gives_negative_charge():
+    _, result = boost.figures(_run(), _waves(store_current=-30e-6), 120e3, logic_uw=0)
+    assert result["net_charge_pc"] == pytest.approx(-1000, rel=1e-3)
+    assert result["efficiency_pct"] < 0
+
+
+def test_residual_and_stress_figures():
+    _, result = boost.figures(_run(), _waves(residual=-0.4e-3), 120e3, logic_uw=0)
+    assert result["residual_pct"] == pytest.approx(4, abs=0.1)
+    assert result["residual_before_pct"] == pytest.approx(4, abs=0.1)
+    assert result["lx_max_v"] == pytest.approx(1.3)
+    assert result["lx_above_ns"] == pytest.approx(0, abs=1e-6)
+    assert result["settle_cycles"] == 0
+    assert result["dither_lsb"] == 0
+
+
+def test_a_run_cut_short_fails():
+    with pytest.raises(MeasureError):
+        boost.figures(_run(), _waves(stop=boost.FIRST_EDGE + 10 * boost.PERIOD), 120e3, logic_uw=0)
+
+
+def test_load_by_input():
+    assert boost.load_ohm(0.2, 1.2) == pytest.approx(1.44 / (0.7 * 20e-6))
+    assert boost.load_ohm(0.1, 1.2) == pytest.approx(4 * boost.load_ohm(0.2, 1.2))
+    assert boost.load_ohm(0.06, 1.2) is None
