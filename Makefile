@@ -3,6 +3,7 @@
 # ---------------------------------------------------------------------------
 
 PDK_ROOT ?= /opt/pdk
+export PDK := ihp-sg13g2
 PYTHON   ?= python3
 CONFIG   := signoff/kaiboost.toml
 XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
@@ -12,9 +13,16 @@ LIBERTY  := $(STDCELL)/lib/sg13g2_stdcell_typ_1p20V_25C.lib
 CELLS    := $(basename $(notdir $(wildcard cells/*.sch)))
 NETLISTS := $(addprefix build/xschem/,$(addsuffix .spice,$(CELLS)))
 
-.PHONY: all netlist logic clean test boost
+.PHONY: all setup netlist logic clean test boost
 
 all: netlist logic
+
+# ---------------------------------------------------------------------------
+# Python packages that the tools import
+# ---------------------------------------------------------------------------
+
+setup:
+	$(PYTHON) -m pip install -q --disable-pip-version-check numpy pytest
 
 # ---------------------------------------------------------------------------
 # Leaf netlists
@@ -52,14 +60,14 @@ build/logic/kaiboost_cal.spice: build/logic/kaiboost_cal.json kaiboost/netlist.p
 # Converter at 200 mV, typical
 # ---------------------------------------------------------------------------
 
-boost: netlist logic
-	signoff sim $(CONFIG) boost --corner typical
+boost: setup netlist logic
+	signoff sim $(CONFIG) boost --corner typical --samples 0 --at voc=0.2 --at cycles=40
 
 # ---------------------------------------------------------------------------
 # Tests and sign-off
 # ---------------------------------------------------------------------------
 
-test: netlist logic
+test: setup netlist logic
 	$(PYTHON) -m pytest -q tests
 	signoff run $(CONFIG)
 

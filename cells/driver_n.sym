@@ -3,18 +3,18 @@ K {type=subcircuit
 format="@name @pinlist @symname"
 template="name=x1"
 }
+B 5 -152.5 -22.5 -147.5 -17.5 {name=IN dir=in}
+B 5 147.5 -22.5 152.5 -17.5 {name=GN dir=out}
+B 5 147.5 -2.5 152.5 2.5 {name=VDDC dir=inout}
+B 5 147.5 17.5 152.5 22.5 {name=VSS dir=inout}
 T {@symname} -54 -6 0 0 0.3 0.3 {}
 T {@name} 135 -42 0 0 0.2 0.2 {}
 P 4 5 130 -30 -130 -30 -130 30 130 30 130 -30 {}
-B 5 -152.5 -22.5 -147.5 -17.5 {name=IN dir=in}
 L 4 -150 -20 -130 -20 {}
 T {IN} -125 -24 0 0 0.2 0.2 {}
-B 5 147.5 -22.5 152.5 -17.5 {name=GN dir=out}
 L 4 130 -20 150 -20 {}
 T {GN} 125 -24 0 1 0.2 0.2 {}
-B 5 147.5 -2.5 152.5 2.5 {name=VDDC dir=inout}
 L 7 130 0 150 0 {}
 T {VDDC} 125 -4 0 1 0.2 0.2 {}
-B 5 147.5 17.5 152.5 22.5 {name=VSS dir=inout}
 L 7 130 20 150 20 {}
 T {VSS} 125 16 0 1 0.2 0.2 {}

@@ -2,7 +2,6 @@
 # boost.py   whole-converter bench on its board
 # ---------------------------------------------------------------------------
 
-import argparse
 import os
 import resource
 import subprocess
@@ -29,6 +28,9 @@ SOURCE_OHM    = 500.0
 EDGE          = 10e-9     # clock and control edges
 LOGIC_EDGE    = 1e-9      # edges into the logic's input buffers
 STRESS_VOLTS  = 1.65      # thin-oxide rating on node X
+ATTEMPTS      = ((1e-6, 10e-9), (0.7e-6, 7e-9), (0.45e-6, 13e-9), (0.3e-6, 5e-9))
+                          # maximum step and time grid, one converter attempt each
+ACTIVE        = 2.5e-6    # switching window after each rising edge
 LOAD_GUESS    = 0.7       # efficiency assumed when sizing the load
 LOAD_FLOOR_V  = 0.08      # no load below this open-circuit voltage
 
@@ -58,7 +60,28 @@ def _bits(value, width):
     return [(value >> bit) & 1 for bit in range(width)]
 
 
-def board(run):
+def time_grid(run, fine_step):
+    """Breakpoints every fine_step wherever a block can switch.
+
+    Inside a long step the one-shot's trip, the ladder and the latches can
+    switch, and ngspice then takes the whole event in one step and may land
+    a latch in its other state. The grid holds the step to fine_step
+    around reset, after every rising clock edge and at every falling edge.
+    """
+    windows = [(0.5e-6, 5e-6)]
+    for cycle in range(run.cycles):
+        edge = FIRST_EDGE + cycle * PERIOD
+        windows += [(edge - 20e-9, edge + ACTIVE), (edge + PERIOD / 2 - 20e-9, edge + PERIOD / 2 + 100e-9)]
+    instants = []
+    for start, stop in windows:
+        count = int(round((stop - start) / fine_step))
+        instants += [start + index * fine_step for index in range(count + 1)]
+    pairs = [f"{instant:.10g} {1e-3 * (index % 2):g}" for index, instant in enumerate(instants)]
+    rows = [" ".join(pairs[index:index + 8]) for index in range(0, len(pairs), 8)]
+    return "Vgrid grid 0 PWL(0 0 " + "\n+ ".join(rows) + ")\nRgrid grid 0 1G\n"
+
+
+def board(run, max_step, fine_step):
     """The converter's surroundings as SPICE lines."""
     vdd, stop = run.vdd, FIRST_EDGE + run.cycles * PERIOD + 2e-6
     load = load_ohm(run.voc, vdd)
@@ -75,13 +98,15 @@ Rres    res_e  0     10m
 Vind    gen    ind_a 0
 Lind    ind_a  ind_b 10u
 Rind    ind_b  lx_b  0.3
-Cwind   gen    lx_b  2p
+Cwind   gen    wind  2p
+Rwind   wind   lx_b  10
 Rcore   gen    lx_b  20k
 
 * pads and bond wires
 Llx     lx_b   lx_p  1n
 Rlx     lx_p   lx    50m
-Clx     lx     vss   1.5p
+Clx     lx     esd   1.5p
+Resd    esd    vss   3
 Lvout   store  vo_p  1n
 Rvout   vo_p   vout  50m
 Vctrl   store  vc_a  0
@@ -119,26 +144,29 @@ Vcode   cin_a  0     0
 Vcode1  cin_b  0     {vdd}
 Aadc [clk_b rst_b en_b cal_a early_b done_b {" ".join("cin_b" if bit else "cin_a" for bit in reversed(_bits(run.code, 5)))}]
 + [d_clk d_rst d_en d_cal d_early d_done d_ci4 d_ci3 d_ci2 d_ci1 d_ci0] to_logic
-.model to_logic adc_bridge in_low={vdd / 2} in_high={vdd / 2} rise_delay=100p fall_delay=100p
+.model to_logic adc_bridge in_low={vdd / 2} in_high={vdd / 2} rise_delay=2n fall_delay=2n
 Acal [d_clk d_rst d_en d_cal d_early d_done d_ci4 d_ci3 d_ci2 d_ci1 d_ci0]
 + [d_c4 d_c3 d_c2 d_c1 d_c0] null calibration
 .model calibration d_cosim simulation="ivlng" sim_args=["kaiboost_cal.vvp"]
 Adac [d_c4 d_c3 d_c2 d_c1 d_c0] [c4_a c3_a c2_a c1_a c0_a] from_logic
-.model from_logic dac_bridge out_low=0 out_high={vdd} t_rise=500p t_fall=500p
+.model from_logic dac_bridge out_low=0 out_high={vdd} t_rise=3n t_fall=3n
 """ + "\n".join(f"Xbuf_code{bit} code{bit} c{bit}_a vddc vss sg13g2_buf_1" for bit in range(5)) + f"""
 
-.ic v(store)={vdd} v(sto_a)={vdd} v(gen)={run.voc / 2} v(res_e)={run.voc / 2}
-.tran 1n {stop:.9g} 0 1u
+* time grid
+{time_grid(run, fine_step)}
+.ic v(store)={vdd} v(sto_a)={vdd} v(gen)={run.voc / 2} v(res_e)=0 v(sto_e)=0
+.tran 1n {stop:.9g} 0 {max_step:.3g}
 .save v(gen) i(Vsource) v(store) i(Vstore) i(Vctrl) i(Vind) v(lx) v(xdut.gp) v(clk)
 .save v(code0) v(code1) v(code2) v(code3) v(code4)
 """
     return lines, load
 
 
-def deck(run):
-    lines, load = board(run)
+def deck(run, max_step, fine_step):
+    lines, load = board(run, max_step, fine_step)
     text = f"""* kaiboost whole-converter run
 .include {run.header}
+.option reltol=1e-3
 .include {run.netlist}
 .include {ROOT / "spice/kaiboost.spice"}
 .include {STDCELLS}
@@ -199,6 +227,14 @@ print logic_uw
 # Simulation
 # ---------------------------------------------------------------------------
 
+class StepTooSmall(RuntimeError):
+    """ngspice stopped with 'timestep too small'."""
+
+    def __init__(self, message, seconds):
+        super().__init__(message)
+        self.seconds = seconds
+
+
 def _spice(folder, name, text):
     path = folder / name
     path.write_text(text)
@@ -209,9 +245,11 @@ def _spice(folder, name, text):
                                 stderr=subprocess.STDOUT, stdin=subprocess.DEVNULL)
     after = resource.getrusage(resource.RUSAGE_CHILDREN)
     output = log.read_text(errors="replace")
+    seconds = (after.ru_utime - before.ru_utime) + (after.ru_stime - before.ru_stime)
+    if "timestep too small" in output.lower():
+        raise StepTooSmall(f"ngspice lost the time step on {path}; see {log}", seconds)
     if result.returncode != 0 or "simulation interrupted" in output.lower():
         raise RuntimeError(f"ngspice failed on {path}; see {log}")
-    seconds = (after.ru_utime - before.ru_utime) + (after.ru_stime - before.ru_stime)
     return output, seconds
 
 
@@ -274,11 +312,26 @@ def figures(run, waves, load, logic_uw):
 def simulate(run):
     compile_logic(run.folder)
     logic_uw = logic_power_uw(run)
-    text, load = deck(run)
-    _, seconds = _spice(run.folder, "converter.sp", text)
+    # ngspice now and then stops with 'timestep too small' in the dead time
+    # or just after a logic event. Another grid moves every time point, so a
+    # run that stops is repeated with the next one.
+    seconds = 0.0
+    for attempt, (max_step, fine_step) in enumerate(ATTEMPTS, start=1):
+        text, load = deck(run, max_step, fine_step)
+        try:
+            _, spent = _spice(run.folder, "converter.sp", text)
+        except StepTooSmall as stop:
+            seconds += stop.seconds
+            print(f"boost: attempt {attempt} stopped, {stop}", file=sys.stderr)
+            continue
+        seconds += spent
+        break
+    else:
+        raise RuntimeError(f"ngspice lost the time step in all {len(ATTEMPTS)} attempts")
     waves = rawfile.read(run.folder / "converter.raw")
     words, result = figures(run, waves, load, logic_uw)
     result["cpu_s"] = seconds
+    result["attempts"] = attempt
     return result, words
 
 
@@ -286,27 +339,23 @@ def simulate(run):
 # Command line
 # ---------------------------------------------------------------------------
 
-def main(argv=None):
-    parser = argparse.ArgumentParser(description="whole-converter run at one corner")
-    parser.add_argument("--open-loop", type=int, metavar="CODE", help="hold this code, calibration off")
-    parser.add_argument("--trim", type=int, default=4)
-    arguments = parser.parse_args(argv)
-
+def main():
     environment = os.environ
     try:
-        folder = Path(environment["SIGNOFF_DIR"])
-        run = Run(voc=float(environment["SIGNOFF_VOC"]), cycles=int(environment["SIGNOFF_CYCLES"]),
-                  vdd=float(environment["SIGNOFF_VDD"]), folder=folder,
+        run = Run(voc=float(environment["SIGNOFF_VOC"]), cycles=int(float(environment["SIGNOFF_CYCLES"])),
+                  vdd=float(environment["SIGNOFF_VDD"]), folder=Path(environment["SIGNOFF_DIR"]),
                   header=Path(environment["SIGNOFF_HEADER"]), netlist=Path(environment["SIGNOFF_NETLIST"]),
-                  trim=arguments.trim)
+                  trim=int(float(environment.get("SIGNOFF_TRIM", 4))))
     except KeyError as missing:
         print(f"boost: the environment lacks {missing}", file=sys.stderr)
         return 2
     if run.cycles < 2 * WINDOW:
         print(f"boost: a run needs at least {2 * WINDOW} cycles", file=sys.stderr)
         return 2
-    if arguments.open_loop is not None:
-        run.calibrate, run.code = False, arguments.open_loop
+
+    # open loop with the code as a pin
+    if "SIGNOFF_CODE" in environment:
+        run.calibrate, run.code = False, int(float(environment["SIGNOFF_CODE"]))
 
     result, words = simulate(run)
     print("code by cycle: " + " ".join(map(str, words)))

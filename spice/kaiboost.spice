@@ -30,6 +30,37 @@ Xswp  LX GP VOUT power_pfet
 Xpnp VSS VOUT LX pnpMPA a=300p p=1880u
 
 * ---------------------------------------------------------------------------
+* Damped supply decoupling
+* ---------------------------------------------------------------------------
+
+* Each rail rings with its 1 nH bond wire. 50 pF of MIM in series with
+* 4.5 ohm of rppd is close to the wire's characteristic impedance, so the
+* ring dies within a period of it and the drivers' edges see a stiff rail.
+XCdec_c0 VDDC dec_c cap_cmim w=58u l=58u
+XCdec_c1 VDDC dec_c cap_cmim w=58u l=58u
+XCdec_c2 VDDC dec_c cap_cmim w=58u l=58u
+XCdec_c3 VDDC dec_c cap_cmim w=58u l=58u
+XCdec_c4 VDDC dec_c cap_cmim w=58u l=58u
+XCdec_c5 VDDC dec_c cap_cmim w=58u l=58u
+XCdec_c6 VDDC dec_c cap_cmim w=58u l=58u
+XCdec_c7 VDDC dec_c cap_cmim w=58u l=58u
+XCdec_c8 VDDC dec_c cap_cmim w=58u l=58u
+XCdec_c9 VDDC dec_c cap_cmim w=58u l=58u
+XRdec_c dec_c VSS VSS rppd w=48u l=0.5u b=0
+
+XCdec_o0 VOUT dec_o cap_cmim w=58u l=58u
+XCdec_o1 VOUT dec_o cap_cmim w=58u l=58u
+XCdec_o2 VOUT dec_o cap_cmim w=58u l=58u
+XCdec_o3 VOUT dec_o cap_cmim w=58u l=58u
+XCdec_o4 VOUT dec_o cap_cmim w=58u l=58u
+XCdec_o5 VOUT dec_o cap_cmim w=58u l=58u
+XCdec_o6 VOUT dec_o cap_cmim w=58u l=58u
+XCdec_o7 VOUT dec_o cap_cmim w=58u l=58u
+XCdec_o8 VOUT dec_o cap_cmim w=58u l=58u
+XCdec_o9 VOUT dec_o cap_cmim w=58u l=58u
+XRdec_o dec_o VSS VSS rppd w=48u l=0.5u b=0
+
+* ---------------------------------------------------------------------------
 * Zero-current sensing
 * ---------------------------------------------------------------------------
 

@@ -1,0 +1,32 @@
+v {xschem version=3.4.7 file_version=1.2}
+K {type=subcircuit
+format="@name @pinlist @symname"
+template="name=x1"
+}
+B 5 -152.5 -32.5 -147.5 -27.5 {name=INP dir=in}
+B 5 -152.5 -12.5 -147.5 -7.5 {name=INN dir=in}
+B 5 -152.5 7.5 -147.5 12.5 {name=STROBE dir=in}
+B 5 -152.5 27.5 -147.5 32.5 {name=RESET dir=in}
+B 5 147.5 -32.5 152.5 -27.5 {name=EARLY dir=out}
+B 5 147.5 -12.5 152.5 -7.5 {name=DONE dir=out}
+B 5 147.5 7.5 152.5 12.5 {name=VDDC dir=inout}
+B 5 147.5 27.5 152.5 32.5 {name=VSS dir=inout}
+T {@symname} -63 -6 0 0 0.3 0.3 {}
+T {@name} 135 -52 0 0 0.2 0.2 {}
+P 4 5 130 -40 -130 -40 -130 40 130 40 130 -40 {}
+L 4 -150 -30 -130 -30 {}
+T {INP} -125 -34 0 0 0.2 0.2 {}
+L 4 -150 -10 -130 -10 {}
+T {INN} -125 -14 0 0 0.2 0.2 {}
+L 4 -150 10 -130 10 {}
+T {STROBE} -125 6 0 0 0.2 0.2 {}
+L 4 -150 30 -130 30 {}
+T {RESET} -125 26 0 0 0.2 0.2 {}
+L 4 130 -30 150 -30 {}
+T {EARLY} 125 -34 0 1 0.2 0.2 {}
+L 4 130 -10 150 -10 {}
+T {DONE} 125 -14 0 1 0.2 0.2 {}
+L 7 130 10 150 10 {}
+T {VDDC} 125 6 0 1 0.2 0.2 {}
+L 7 130 30 150 30 {}
+T {VSS} 125 26 0 1 0.2 0.2 {}

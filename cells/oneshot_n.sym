@@ -1,0 +1,41 @@
+v {xschem version=3.4.7 file_version=1.2}
+K {type=subcircuit
+format="@name @pinlist @symname"
+template="name=x1"
+}
+B 5 -152.5 -62.5 -147.5 -57.5 {name=CLK dir=in}
+B 5 -152.5 -42.5 -147.5 -37.5 {name=EN dir=in}
+B 5 -152.5 -22.5 -147.5 -17.5 {name=RST_N dir=in}
+B 5 -152.5 -2.5 -147.5 2.5 {name=TRIM0 dir=in}
+B 5 -152.5 17.5 -147.5 22.5 {name=TRIM1 dir=in}
+B 5 -152.5 37.5 -147.5 42.5 {name=TRIM2 dir=in}
+B 5 147.5 -62.5 152.5 -57.5 {name=IBIAS dir=in}
+B 5 -152.5 57.5 -147.5 62.5 {name=RDY dir=in}
+B 5 147.5 -42.5 152.5 -37.5 {name=NON dir=out}
+B 5 147.5 -22.5 152.5 -17.5 {name=VDDC dir=inout}
+B 5 147.5 -2.5 152.5 2.5 {name=VSS dir=inout}
+T {@symname} -40 -6 0 0 0.3 0.3 {}
+T {@name} 135 -92 0 0 0.2 0.2 {}
+P 4 5 130 -80 -130 -80 -130 80 130 80 130 -80 {}
+L 4 -150 -60 -130 -60 {}
+T {CLK} -125 -64 0 0 0.2 0.2 {}
+L 4 -150 -40 -130 -40 {}
+T {EN} -125 -44 0 0 0.2 0.2 {}
+L 4 -150 -20 -130 -20 {}
+T {RST_N} -125 -24 0 0 0.2 0.2 {}
+L 4 -150 0 -130 0 {}
+T {TRIM0} -125 -4 0 0 0.2 0.2 {}
+L 4 -150 20 -130 20 {}
+T {TRIM1} -125 16 0 0 0.2 0.2 {}
+L 4 -150 40 -130 40 {}
+T {TRIM2} -125 36 0 0 0.2 0.2 {}
+L 7 130 -60 150 -60 {}
+T {IBIAS} 125 -64 0 1 0.2 0.2 {}
+L 4 -150 60 -130 60 {}
+T {RDY} -125 56 0 0 0.2 0.2 {}
+L 4 130 -40 150 -40 {}
+T {NON} 125 -44 0 1 0.2 0.2 {}
+L 7 130 -20 150 -20 {}
+T {VDDC} 125 -24 0 1 0.2 0.2 {}
+L 7 130 0 150 0 {}
+T {VSS} 125 -4 0 1 0.2 0.2 {}

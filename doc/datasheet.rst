@@ -1,0 +1,103 @@
+.. ---------------------------------------------------------------------------
+.. datasheet.rst   kaiboost datasheet
+.. ---------------------------------------------------------------------------
+
+==================
+kaiboost datasheet
+==================
+
+1. Description
+==============
+
+kaiboost is a discontinuous-conduction boost converter that charges a 1 uF
+storage capacitor on the 1.08 to 1.32 V rail of a sensor chip from a
+thermoelectric generator of 500 ohm and 60 to 400 mV open circuit. It is built
+on IHP SG13G2 in sg13_lv devices. An nFET switch charges the external 10 uH
+inductor for a fixed time tauN, and after a fixed dead time a pFET switch
+passes the inductor current to the output for a time tauP set by a 5-bit
+code. A comparator samples the switch node 2 ns after the pFET opens, and
+the calibration logic moves the code one step a cycle until the pFET opens at
+zero inductor current. Every block is powered from the storage rail.
+
+2. Pins
+=======
+
+The pins of the top subcircuit kaiboost are listed below.
+
+========= ========= ==========================================================
+Pin       Direction Function
+========= ========= ==========================================================
+LX        inout     switch node, to the inductor
+VOUT      inout     power output, to the storage capacitor
+VDDC      inout     control and gate-drive supply, to the storage capacitor
+VSS       inout     ground
+CLK       in        20 kHz clock; a cycle starts at each rising edge
+EN        in        high enables new cycles
+RST_N     in        low resets the one-shot, the ladder arming and the logic
+TRIM0..2  in        nFET on-time trim, 4 is the middle code
+CODE0..4  in        pFET on-time code from the calibration logic
+EARLY     out       comparator decision: the pFET opened while current flowed
+DONE      out       the decision has resolved
+========= ========= ==========================================================
+
+The calibration logic kaiboost_cal has the ports clk, rst_n, en, cal_en,
+early, done, code_in[4:0] and code[4:0]. Reset sets the code to 16. At each
+falling clock edge the code moves up when early is high and down otherwise,
+if done is high and the cycle fired with en high, and it saturates at 0 and
+31. With cal_en low the code follows code_in.
+
+3. Operation
+============
+
+3.1 Cycle
+---------
+
+The one-shot is armed while the clock is low and fires on the rising edge if
+EN, RST_N and the bias-ready flag are high. Its ramp is a MIM capacitor
+charged by 25 times the 20 nA reference, and the pulse ends when the ramp
+passes half the rail. The ladder is armed during tauN, starts when NON falls
+and ends PON when the selected rung has charged its own capacitor to half the
+rail, so tauP / tauN is a ratio of capacitors and currents of one kind. The
+dead-time block turns the pFET on a fixed delay after the nFET gate is sensed
+low, gates each driver by the other switch's sensed gate, and strobes the
+comparator 2 ns after the pFET gate rises. The comparator's result is
+cleared only when the next cycle starts.
+
+3.2 Power-up
+------------
+
+Until the bias reference has started, its ready flag holds the one-shot off
+and the ladder disarmed, so the pFET cannot be left on while no timing
+current flows. The IP has no overvoltage stop of its own: the sensor chip's
+storage monitor must drop EN before the rail passes 1.32 V.
+
+3.3 Node X stress
+-----------------
+
+When the pFET opens late, or in the dead time, the pFET drain-well junction
+conducts and X rises above VOUT. The vertical PNP of that junction sends
+part of the current to the substrate, and the off nFET sees X from gate to
+drain. The boost bench prints the highest V(LX) and the time above 1.65 V a
+cycle.
+
+4. Performance
+==============
+
+The figures below come from ``signoff sim signoff/kaiboost.toml`` runs on
+the schematics, with every block at transistor level and the calibration
+logic in Icarus. No block is drawn, so no figure is from an extracted layout.
+
+PERFORMANCE_TABLE
+
+5. Porting note
+===============
+
+The reference design ran at a 2 V output in a 0.18 um process. kaiboost moves
+the output to the 1.2 V thin-oxide rail of SG13G2. The switches were resized
+from the optimal-width expressions of the reference (Katic, Section 4.3) with
+an off-state leakage term added, using on-resistance, gate charge and off
+current per width that ngspice measures on the kit's devices
+(``python3 -m kaiboost.sizing``). The nFET is 4.32 mm at L = 0.13 um. The pFET
+is 1.76 mm at L = 0.22 um, wider than the plan's first cut, and its width is
+capped by the 0.63 uA off-current budget at ff, 1.32 V, 70 C. The dead time
+stays fixed, at 1 to 2 ns from gate to gate.

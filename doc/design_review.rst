@@ -1,0 +1,145 @@
+.. ---------------------------------------------------------------------------
+.. design_review.rst   review findings of the plan and their tests
+.. ---------------------------------------------------------------------------
+
+=====================
+kaiboost design review
+=====================
+
+1. Findings
+===========
+
+The plan was read by reviewers who had no part in it, with the
+requirements and the plan alone, and each finding below came with a case
+that fails. The table gives the case, its severity, the fix and the test or
+run that covers it, with its result so far. Runs are ``signoff sim`` runs of
+signoff/kaiboost.toml on schematics, at the corner named.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 28 28
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run, result so far
+   * - R1
+     - A tauN 20% short at 1.08 V moves Vin at 200 mV to 122 mV and pins the
+       code at 31, with 4.7% residual before any other term.
+     - high
+     - tauN within 10% of 1.35 us at the middle trim code at every corner,
+       and the fine segment of the code map spans tauP / tauN of 0.07 to
+       0.115.
+     - oneshot bench at every trim code (RESULT_R1)
+   * - R2
+     - A minimum input pair has 39 mV offset sigma, about 8% residual in the
+       worst of 10 seeds, and the pFET's gate kick outweighs the ring at a
+       1 ns strobe.
+     - high
+     - Offset sigma at most 5 mV, strobe 2 ns after the pFET gate, residual
+       budgeted as LSB, half the strobe delay, offset and step error.
+     - comparator bench over 10 seeds; residual_mismatch (RESULT_R2)
+   * - R3
+     - The logic runs in Icarus, so its power never leaves the storage
+       capacitor in simulation.
+     - medium
+     - The boost bench simulates the synthesised logic in kit transistors at
+       the same corner and charges its energy to efficiency, stored power,
+       net charge and control power.
+     - tests/test_boost.py (known-answer accounting); logic_uw of every boost
+       run (RESULT_R3)
+   * - R4
+     - At ten times the room-temperature pFET leakage, net charge at 100 mV,
+       fast_hot, is about -40 pC a cycle.
+     - high
+     - pFET leakage budget 0.8 uW at ff, 1.32 V, 70 C, met by width and
+       length in the sizing tool.
+     - switch bench off current at fast_hot; net_charge_100mv at fast_hot
+       (RESULT_R4)
+   * - R5
+     - With the code pinned at 31 at 400 mV, the pFET drain-well junction
+       conducts for tens of ns, X reaches 2 V and half of the current goes
+       to the substrate through the vertical PNP.
+     - high
+     - A kit pnpMPA on LX, VOUT and VSS in the top, a code map reaching 0.26,
+       dead time 1 to 2 ns, and the boost bench prints the highest and lowest
+       V(LX) and the time above 1.65 V a cycle.
+     - lx_max_v, lx_min_v and lx_above_ns of every boost run (RESULT_R5)
+   * - R6
+     - A one-shot that powers up busy, or a decision that never resolves,
+       stops every later cycle or steps the code on a stale decision.
+     - high
+     - One-shot armed by the falling clock edge and by reset, two-way
+       interlock, DONE only on a resolved decision, code steps only with
+       DONE.
+     - powerup bench; comparator bench at INP = INN; deadtime bench under a
+       NON glitch (RESULT_R6)
+   * - R7
+     - 16 uW into 1 uF raises the rail 30 mV over 40 cycles, which moves
+       tauP by 1.4 LSB.
+     - high
+     - A load across the storage sized by Voc, counted in the net storage
+       power.
+     - rail_drift_mv of every boost run (RESULT_R7)
+   * - R8
+     - A 3 ns LSB at 10 to 50 nA is 51 to 254 aF, below the smallest MIM
+       unit.
+     - high
+     - One-shot and ladder run from a 0.4 to 1 uA mirror while active, so
+       one LSB is one drawn unit capacitor, in a tapped chain with a 32:1
+       select.
+     - ladder bench over 32 codes and 10 seeds (RESULT_R8)
+   * - R9
+     - 24 whole-converter runs at 8 minutes each, and ngspice capping the
+       step at the print step.
+     - medium
+     - An explicit maximum step in every converter run, 40 cycles only
+       where calibration timing is judged.
+     - cpu_s of every boost run (RESULT_R9)
+
+2. Second review
+================
+
+A second reading of the plan and the requirements found the cases below.
+Each is kept as a row of the project's own, or stands in signoff/pending
+while its part is not built.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 28 28
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run, result so far
+   * - S1
+     - Enabled before the bias has started, the one-shot fires, the ladder
+       never ends tauP, and the pFET drains the storage into the reservoir.
+     - high
+     - A bias-ready output (RDY) of the bias cell blocks the one-shot and
+       holds PON low.
+     - RESULT_S1
+   * - S2
+     - Without wire capacitance on its 2 fF internal nodes, the ladder's LSB
+       is 1.5 times the simulated one and the residual budget reaches 5.7%.
+     - high
+     - Estimated wire loads on the internal nets of every undrawn leaf, and
+       the LSB sized with them.
+     - ladder bench (RESULT_S2)
+   * - S3
+     - Capacitance-only extraction leaves the switch finger and bus
+       resistance out, and 0.3 ohm costs 2.5 points of efficiency.
+     - high
+     - The drawn switches' metal resistance, from geometry and sheet
+       resistance, in series with LX, VSS and VOUT in the extracted runs.
+     - not built yet: no switch is drawn (signoff/pending,
+       switch_metal_resistance)
+   * - S4
+     - Net charge at 100 mV counts the storage alone, while the logic takes
+       about 11 pC a cycle at fast_hot.
+     - medium
+     - The logic's charge is subtracted from net charge, and its power from
+       the stored power.
+     - tests/test_boost.py; net_charge_pc of every boost run (RESULT_S4)

@@ -1,0 +1,162 @@
+.. ---------------------------------------------------------------------------
+.. failures.rst   design failures, their causes and fixes
+.. ---------------------------------------------------------------------------
+
+=======================
+kaiboost design failures
+=======================
+
+Each failure met while building the converter is listed with its cause and
+its fix. A figure names the run that showed it.
+
+1. Power stage
+==============
+
+1.1 Drain capacitance read high at fast_hot
+-------------------------------------------
+
+The switch bench gave 4.2 pF of nFET drain capacitance at fast_hot against
+2.3 pF at typical. The gate was held through 1 kOhm, so the drain edge
+lifted it through the gate-drain capacitance and the channel conducted. The
+gate is now held through 20 ohm and the settled leakage is subtracted.
+
+1.2 nFET leakage rises with channel length
+------------------------------------------
+
+The sizing tool's sweep (``python3 -m kaiboost.sizing --corner fast_hot``)
+showed the kit's lv nFET leaking more at longer L (1.65, 2.35 and
+3.7 nA/um at 0.13, 0.15 and 0.18 um, ff, 70 C). Only the pFET is given a
+longer channel to cut its leakage.
+
+1.3 pFET wider than planned
+---------------------------
+
+The plan's 0.5 mm pFET left the conduction loss far above its share. The
+sizing tool's optimum at typical is 2.38 mm at L = 0.22 um, and the fast_hot
+leakage budget of 0.63 uA caps it at 1.81 mm. The array is 1.76 mm, which
+uses 612 nA of the budget at fast_hot (switch bench, fast_hot).
+
+2. Benches and simulator
+========================
+
+2.1 Kit model path
+------------------
+
+The shell's PDK variable names another kit, so the sizing tool's first runs
+could not load the SG13G2 model libraries. The tool and the Makefile set
+PDK=ihp-sg13g2 themselves.
+
+2.2 Figures inside ngspice control blocks
+-----------------------------------------
+
+``.param vdd`` is not visible inside ``.control``, ``meas find`` on an
+expression fails in ngspice 45, and ``>`` in a ``let`` is taken as output
+redirection. The benches take half the rail from a node voltage, assign
+every expression with ``let`` first, and compare with ``gt`` and ``lt``.
+
+2.3 Two runs of one bench
+-------------------------
+
+Two ``signoff sim`` runs of the same bench at once overwrite each other,
+because each run empties the bench's folder. Corners of one bench run one
+after another.
+
+2.4 Reset unseen by the logic
+-----------------------------
+
+The calibration logic in Icarus kept its code unknown when RST_N started
+low, because no falling edge reached it at time zero. The boost bench
+starts RST_N high and pulses it low from 1 to 4 us.
+
+2.5 Input reservoir empty at the start
+--------------------------------------
+
+The first converter runs set the reservoir's ESR node to Voc / 2 as well
+as its top plate, so the capacitor started empty and the generator node
+fell to 1 mV within 3 us. The initial condition now holds the ESR node at
+ground.
+
+2.6 Bond-wire ringing
+---------------------
+
+With 1 nH in each supply wire and no damping on chip, the rails rang for
+hundreds of nanoseconds after every edge, and the first 15 us of a converter
+run took 7,800 time points. 50 pF of MIM in series with 4.5 ohm of rppd on
+VDDC and on VOUT damp the ring, and the same 3 us took 1,827 points.
+
+2.7 Lost time step in the logic and the converter
+-------------------------------------------------
+
+ngspice stopped with 'timestep too small' about 3 ns into a 10 ns input
+edge, on a node with almost no capacitance (an unloaded inverter output, or
+the inner node of a kit buffer). The time of the stop moved with the
+maximum step and the tolerances, and no option removed it. The logic's
+energy run drives its buffers with 1 ns edges, every internal net of the
+leaf cells carries an estimated wire load, and a converter run that stops
+is repeated with another maximum step and time grid, at most four times.
+
+Since the time grid of 2.9 was added, the stops seen fell in two places at
+fast_hot: in the dead time after the nFET opens, and about 4 ns into a
+falling clock edge, where the logic's outputs change. Every one named the
+kit's pnpMPA instance as the trouble. A copy of that model with IRB and RBM
+at zero, run outside the project as a diagnostic, stopped at the same
+falling edge, so the base-resistance term is not the cause. The bridges
+into and out of the logic now have 2 ns of delay and 3 ns edges, which
+moved the stop at the falling edge out of a 120 us fast_hot run. The cause
+is not found, and the project keeps the kit's model.
+
+2.8 Latch landing in its other state
+------------------------------------
+
+With a 1 us maximum step, ngspice took the fall of NON in a single 0.6 ns
+step after a 275 ns one, and the ladder's arming latch settled in its other
+state, so no pFET pulse followed the first nFET pulse. Inside a long step
+no time point shows the slow ramps that start such events.
+
+2.9 Time grid
+-------------
+
+The fix of 2.8 is a grid of breakpoints every 10 ns from 20 ns before each
+rising clock edge to 2.5 us after it, around each falling edge and around
+reset, set by a source that drives only a 1 GOhm resistor. The step stays
+long in the idle part of each period.
+
+3. Timing blocks
+================
+
+3.1 Ladder too large to simulate
+--------------------------------
+
+The first ladder held 560 transistors with a weak pull-up on every rung, and
+with the bias and one-shot of the same style it stopped ngspice with
+'timestep too small' at the end of tauN at reltol 1e-3. A 40-cycle
+converter run at reltol 1e-4 would have taken hours. The ladder was redrawn
+as 32 rungs of five transistors and one MIM each (own source, switch, reset
+and trip inverter) with a tree of transmission gates for the tap select,
+325 transistors in all, and the one-shot as a ramp with a trip inverter and
+a done latch, 47 transistors.
+
+3.2 DC operating point of a full chain
+--------------------------------------
+
+With START low at time zero the redrawn chain rested full, and the
+operating point of the converter did not converge (gmin and source stepping
+both failed). The ladder now has an arming latch that START sets and the end
+of the selected rung clears, so the chain is empty between pulses and its
+DC state is unique.
+
+3.3 NON pulse at the falling clock edge
+---------------------------------------
+
+The one-shot's done latch was cleared by the same clock buffer that gates
+the pulse, and a 2 ns NON pulse followed each falling edge, which a pFET
+pulse of a full tauP followed in turn. The latch is now cleared two gates
+after the clock falls.
+
+3.4 xschem exit code 10
+-----------------------
+
+xschem netlisted the generated one-shot and ladder but exited with code 10,
+because xschem's own symbol drawing marked IBIAS inout while the schematic
+pin is an input. The generator now gives every symbol pin its port's
+direction.
