@@ -2,9 +2,7 @@
 # bias.py   generator of the nanoampere reference
 # ---------------------------------------------------------------------------
 
-import sys
-
-from schematic import GND, VDD, inverter, mim, nmos, pmos, resistor, wire, write
+from schematic import GND, VDD, inverter, mim, nmos, pmos, resistor, wire, main
 
 PORTS = [("out", "IB1"), ("out", "IB2"), ("out", "RDY"), ("inout", "VDDC"), ("inout", "VSS")]
 
@@ -61,8 +59,6 @@ loads = [wire(f"CW{index}", net, "0.5f")
          for index, net in enumerate(["X", "VR", "Y", "Z", "S", "SB", "SF"], start=1)]
 
 if __name__ == "__main__":
-    folder = sys.argv[1] if len(sys.argv) > 1 else None
     sections = [("Threshold-referenced core", core), ("Outputs", outputs),
                 ("Start-up and ready flag", startup), ("Estimated wire loads", loads)]
-    options = {"folder": folder} if folder else {}
-    write("bias", "nanoampere reference, start-up and ready flag", PORTS, sections, "bias.py", **options)
+    main("bias", "nanoampere reference, start-up and ready flag", PORTS, sections, "bias.py")

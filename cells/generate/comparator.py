@@ -2,9 +2,7 @@
 # comparator.py   generator of the strobed comparator
 # ---------------------------------------------------------------------------
 
-import sys
-
-from schematic import GND, VDD, mim, nmos, pmos, resistor, wire, write
+from schematic import GND, VDD, mim, nmos, pmos, resistor, wire, main
 
 PORTS = [("in", "INP"), ("in", "INN"), ("in", "STROBE"), ("in", "RESET"),
          ("out", "EARLY"), ("out", "DONE"), ("inout", "VDDC"), ("inout", "VSS")]
@@ -144,10 +142,8 @@ loads = ([wire(f"CW{index}", net, "0.5f") for index, net in enumerate(INTERNAL, 
             for index, net in enumerate(["EARLY", "DONE"], start=1)])
 
 if __name__ == "__main__":
-    folder = sys.argv[1] if len(sys.argv) > 1 else None
     sections = [("Preamplifier", preamp), ("Latch clock and deadline", window), ("StrongARM latch", latch),
                 ("Resolution detector", detector), ("Result latches", results), ("Outputs", outputs),
                 ("Estimated wire loads", loads)]
-    options = {"folder": folder} if folder else {}
-    write("comparator", "preamplified StrongARM comparator with result latches", PORTS, sections,
-          "comparator.py", **options)
+    main("comparator", "preamplified StrongARM comparator with result latches", PORTS, sections,
+          "comparator.py")

@@ -2,9 +2,7 @@
 # deadtime.py   generator of the dead time and strobe cell
 # ---------------------------------------------------------------------------
 
-import sys
-
-from schematic import GND, VDD, mim, nmos, pmos, resistor, wire, write
+from schematic import GND, VDD, mim, nmos, pmos, resistor, wire, main
 
 PORTS = [("in", "NON"), ("in", "PON"), ("in", "GN_SENSE"), ("in", "GP_SENSE"),
          ("out", "NDRV"), ("out", "PDRV"), ("out", "STROBE"), ("inout", "VDDC"), ("inout", "VSS")]
@@ -101,9 +99,7 @@ loads = ([wire(f"CW{index}", net, "0.5f") for index, net in enumerate(INTERNAL, 
             for index, net in enumerate(["NDRV", "PDRV", "STROBE"], start=1)])
 
 if __name__ == "__main__":
-    folder = sys.argv[1] if len(sys.argv) > 1 else None
     sections = [("Gate sensing", sense), ("nFET interlock", ngate), ("pFET interlock and dead time", pgate),
                 ("Strobe pulse", strobe), ("Estimated wire loads", loads)]
-    options = {"folder": folder} if folder else {}
-    write("deadtime", "dead time, gate interlock and comparator strobe", PORTS, sections,
-          "deadtime.py", **options)
+    main("deadtime", "dead time, gate interlock and comparator strobe", PORTS, sections,
+          "deadtime.py")

@@ -2,9 +2,7 @@
 # driver_p.py   generator of the pFET gate driver
 # ---------------------------------------------------------------------------
 
-import sys
-
-from schematic import GND, VDD, nmos, pmos, wire, write
+from schematic import main, tapered_chain, wire
 
 PORTS = [("in", "IN"), ("out", "GP"), ("inout", "VDDC"), ("inout", "VSS")]
 
@@ -22,18 +20,11 @@ STAGES = [("1u",  "0.13u", 1,   "2u",  "0.13u", 1,   "input 5.9 fF at typical"),
 DEVICE_NOTES = {"MN3": "kept narrow, leaks while GP rests high"}
 
 nets = ["IN"] + [f"stage{index}" for index in range(1, len(STAGES))] + ["GP"]
-stages = []
-for index, (wn, ln, ngn, wp, lp, ngp, note) in enumerate(STAGES):
-    out, inp = nets[index + 1], nets[index]
-    pname, nname = f"MP{index + 1}", f"MN{index + 1}"
-    stages += [pmos(pname, out, inp, VDD, wp, lp, ng=ngp, note=DEVICE_NOTES.get(pname, note)),
-               nmos(nname, out, inp, GND, wn, ln, ng=ngn, note=DEVICE_NOTES.get(nname, note))]
+stages = tapered_chain(STAGES, nets, DEVICE_NOTES)
 
 loads = [wire(f"CW{index}", net, "2f") for index, net in enumerate(nets[1:-1], start=1)]
 
 if __name__ == "__main__":
-    folder = sys.argv[1] if len(sys.argv) > 1 else None
     sections = [("Tapered inverters", stages), ("Estimated wire loads", loads)]
-    options = {"folder": folder} if folder else {}
-    write("driver_p", "pFET gate driver, three tapered inverters", PORTS, sections,
-          "driver_p.py", columns=2, **options)
+    main("driver_p", "pFET gate driver, three tapered inverters", PORTS, sections,
+          "driver_p.py", columns=2)

@@ -2,9 +2,7 @@
 # ladder_p.py   generator of the pFET on-time ladder
 # ---------------------------------------------------------------------------
 
-import sys
-
-from schematic import GND, VDD, inverter, mim, nand, nmos, nor, pmos, transmission, wire, write
+from schematic import GND, VDD, inverter, mim, nand, nmos, nor, pmos, transmission, wire, main
 
 PORTS = [("in", "START")] + [("in", f"CODE{bit}") for bit in range(5)] + [
     ("in", "IBIAS"), ("in", "RDY"), ("out", "PON"), ("inout", "VDDC"), ("inout", "VSS")]
@@ -84,8 +82,6 @@ loads = ([wire(f"CWR{rung}", f"R{rung}", "1f") for rung in range(32)]
          + [wire("CWP", "PON", "1f")])
 
 if __name__ == "__main__":
-    folder = sys.argv[1] if len(sys.argv) > 1 else None
     sections = [("Start and output", control), ("Rungs", rungs), ("Tap select", select),
                 ("Estimated wire loads", loads)]
-    options = {"folder": folder} if folder else {}
-    write("ladder_p", "pFET on-time ladder", PORTS, sections, "ladder_p.py", columns=8, **options)
+    main("ladder_p", "pFET on-time ladder", PORTS, sections, "ladder_p.py", columns=8)

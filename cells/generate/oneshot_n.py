@@ -2,9 +2,7 @@
 # oneshot_n.py   generator of the nFET on-time one-shot
 # ---------------------------------------------------------------------------
 
-import sys
-
-from schematic import GND, VDD, inverter, mim, nand, nmos, nor, pmos, wire, write
+from schematic import GND, VDD, inverter, mim, nand, nmos, nor, pmos, wire, main
 
 PORTS = [("in", "CLK"), ("in", "EN"), ("in", "RST_N"), ("in", "TRIM0"), ("in", "TRIM1"),
          ("in", "TRIM2"), ("in", "IBIAS"), ("in", "RDY"), ("out", "NON"),
@@ -62,7 +60,5 @@ loads = [wire(f"CW{index}", net, "0.5f") for index, net in enumerate(
      "TB0", "TB1", "TB2"])] + [wire("CWT", "T", "2f"), wire("CWN", "NON", "1f")]
 
 if __name__ == "__main__":
-    folder = sys.argv[1] if len(sys.argv) > 1 else None
     sections = [("Ramp", ramp), ("Trip and pulse logic", logic), ("Estimated wire loads", loads)]
-    options = {"folder": folder} if folder else {}
-    write("oneshot_n", "nFET on-time one-shot", PORTS, sections, "oneshot_n.py", **options)
+    main("oneshot_n", "nFET on-time one-shot", PORTS, sections, "oneshot_n.py")

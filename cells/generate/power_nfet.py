@@ -2,9 +2,7 @@
 # power_nfet.py   generator of the nFET power switch
 # ---------------------------------------------------------------------------
 
-import sys
-
-from schematic import nmos, write
+from schematic import nmos, main
 
 PORTS = [("inout", "LX"), ("in", "GN"), ("inout", "VSS")]
 
@@ -25,7 +23,5 @@ units = [nmos(f"M{unit}", "LX", "GN", "VSS", UNIT_WIDTH, LENGTH, ng=FINGERS,
          for unit in range(1, UNITS + 1)]
 
 if __name__ == "__main__":
-    folder = sys.argv[1] if len(sys.argv) > 1 else None
-    options = {"folder": folder} if folder else {}
-    write("power_nfet", "nFET power switch, unit finger array", PORTS, [("Unit fingers", units)],
-          "power_nfet.py", columns=8, **options)
+    main("power_nfet", "nFET power switch, unit finger array", PORTS, [("Unit fingers", units)],
+          "power_nfet.py", columns=8)

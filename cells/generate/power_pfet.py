@@ -2,9 +2,7 @@
 # power_pfet.py   generator of the pFET power switch
 # ---------------------------------------------------------------------------
 
-import sys
-
-from schematic import pmos, write
+from schematic import pmos, main
 
 PORTS = [("inout", "LX"), ("in", "GP"), ("inout", "VOUT")]
 
@@ -27,7 +25,5 @@ units = [pmos(f"M{unit}", "LX", "GP", "VOUT", UNIT_WIDTH, LENGTH, ng=FINGERS, bo
          for unit in range(1, UNITS + 1)]
 
 if __name__ == "__main__":
-    folder = sys.argv[1] if len(sys.argv) > 1 else None
-    options = {"folder": folder} if folder else {}
-    write("power_pfet", "pFET power switch, unit finger array", PORTS, [("Unit fingers", units)],
-          "power_pfet.py", columns=8, **options)
+    main("power_pfet", "pFET power switch, unit finger array", PORTS, [("Unit fingers", units)],
+          "power_pfet.py", columns=8)

@@ -5,6 +5,7 @@
 import os
 import re
 import subprocess
+import sys
 from pathlib import Path
 
 KIT = "sg13g2_pr/"
@@ -57,6 +58,17 @@ def nor(name, out, inputs, wn="0.15u", wp="0.6u", l="0.13u", note=""):
                for index, net in enumerate(inputs)]
     devices += [nmos(f"MN{name}_{index}", out, net, GND, wn, l, note=note)
                 for index, net in enumerate(inputs)]
+    return devices
+
+
+def tapered_chain(stages, nets, notes):
+    """Inverters from nets[k] to nets[k + 1], sized by (wn, ln, ngn, wp, lp, ngp, note) rows."""
+    devices = []
+    for index, (wn, ln, ngn, wp, lp, ngp, note) in enumerate(stages):
+        out, inp = nets[index + 1], nets[index]
+        pname, nname = f"MP{index + 1}", f"MN{index + 1}"
+        devices += [pmos(pname, out, inp, VDD, wp, lp, ng=ngp, note=notes.get(pname, note)),
+                    nmos(nname, out, inp, GND, wn, ln, ng=ngn, note=notes.get(nname, note))]
     return devices
 
 
@@ -121,6 +133,13 @@ def write(cell, title, ports, sections, generator, columns=6, pitch=(340, 260), 
         top += ((len(devices) - 1) // columns + 1) * pitch[1] + 140
     (folder / f"{cell}.sch").write_text("\n".join(lines) + "\n")
     _symbol(folder, cell, ports)
+
+
+def main(cell, title, ports, sections, generator, **options):
+    """Write the cell into cells/, or into the folder given as the first argument."""
+    if len(sys.argv) > 1:
+        options["folder"] = sys.argv[1]
+    write(cell, title, ports, sections, generator, **options)
 
 
 def _symbol(folder, cell, ports):
