@@ -121,6 +121,15 @@ rising clock edge to 2.5 us after it, around each falling edge and around
 reset, set by a source that drives only a 1 GOhm resistor. The step stays
 long in the idle part of each period.
 
+2.10 Charge tolerance
+---------------------
+
+At ngspice's default charge tolerance of 10 fC, latches of a few fF flipped
+between time points in the block benches, and bias nodes stopped the time
+step. Every converter run and block bench sets chgtol to 1 fC, which ran
+two fast_hot cases through that had stopped before, at about 25% more CPU
+time.
+
 3. Timing blocks
 ================
 

@@ -163,10 +163,13 @@ Adac [d_c4 d_c3 d_c2 d_c1 d_c0] [c4_a c3_a c2_a c1_a c0_a] from_logic
 
 
 def deck(run, max_step, fine_step):
+    # reltol 1e-3 takes about a seventh of the time points of 1e-4. A charge
+    # tolerance of 1 fC keeps latches of a few fF from flipping between time
+    # points, which the default 10 fC allowed.
     lines, load = board(run, max_step, fine_step)
     text = f"""* kaiboost whole-converter run
 .include {run.header}
-.option reltol=1e-3
+.option reltol=1e-3 chgtol=1e-15
 .include {run.netlist}
 .include {ROOT / "spice/kaiboost.spice"}
 .include {STDCELLS}
@@ -192,6 +195,7 @@ def logic_deck(run):
     periods = 4
     return f"""* kaiboost calibration logic energy
 .include {run.header}
+.option chgtol=1e-15
 .include {STDCELLS}
 .include {LOGIC}
 
