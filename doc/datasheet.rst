@@ -60,8 +60,11 @@ and ends PON when the selected rung has charged its own capacitor to half the
 rail, so tauP / tauN is a ratio of capacitors and currents of one kind. The
 dead-time block turns the pFET on a fixed delay after the nFET gate is sensed
 low, gates each driver by the other switch's sensed gate, and strobes the
-comparator 2 ns after the pFET gate rises. The comparator's result is
-cleared only when the next cycle starts.
+comparator 2 ns after the pFET gate rises. The comparator has two
+resistor-loaded preamplifier stages, powered only while it is strobed, ahead
+of a StrongARM latch, because a StrongARM alone with its inputs at the rail
+showed 15.8 mV of offset. Its result is cleared only when the next cycle
+starts.
 
 3.2 Power-up
 ------------
@@ -87,7 +90,26 @@ The figures below come from ``signoff sim signoff/kaiboost.toml`` runs on
 the schematics, with every block at transistor level and the calibration
 logic in Icarus. No block is drawn, so no figure is from an extracted layout.
 
-PERFORMANCE_TABLE
+At typical and slow_cold, ngspice stops the whole-converter runs with
+'timestep too small' before their end, so the table holds the fast_hot runs
+and the block benches. The rows without a figure stand in signoff/pending.
+
+============================================ ======================= =====================================
+Figure                                       Value                   Run
+============================================ ======================= =====================================
+efficiency, 200 mV                           79.5%                   boost, fast_hot, 40 cycles
+net storage power, 200 mV                    15.9 uW                 boost, fast_hot, 40 cycles
+residual after / before calibration          3.25% / 23.5%           boost, fast_hot, 40 cycles
+cycles to settle, dither                     10, 1 LSB               boost, fast_hot, 40 cycles
+control and gate drive (logic share)         1.62 uW (0.31 uW)       boost, fast_hot, 40 cycles
+net charge, 100 mV                           +82.6 pC a cycle        boost, fast_hot, 24 cycles
+net charge, 60 mV                            -31.6 pC a cycle        boost, fast_hot, 24 cycles
+highest V(LX)                                1.71 V                  boost, fast_hot, 40 cycles
+tauN, middle trim code                       1364 ns                 oneshot, typical
+ladder fine LSB (mean, single steps)         2.33 ns, 1.2 to 3.8 ns  ladder, typical
+comparator offset sigma                      3.42 mV                 comparator, typical, 10 samples
+dead time, typical / slow_cold / fast_hot    1.33 / 1.89 / 1.08 ns   deadtime
+============================================ ======================= =====================================
 
 5. Porting note
 ===============

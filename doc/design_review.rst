@@ -31,7 +31,7 @@ signoff/kaiboost.toml on schematics, at the corner named.
      - tauN within 10% of 1.35 us at the middle trim code at every corner,
        and the fine segment of the code map spans tauP / tauN of 0.07 to
        0.115.
-     - oneshot bench at every trim code (RESULT_R1)
+     - oneshot bench at every trim code (tauN 1364 ns at the middle trim, steps of 10.4 to 12.2%, typical; the other corners are not run yet and are listed in signoff/pending)
    * - R2
      - A minimum input pair has 39 mV offset sigma, about 8% residual in the
        worst of 10 seeds, and the pFET's gate kick outweighs the ring at a
@@ -39,7 +39,7 @@ signoff/kaiboost.toml on schematics, at the corner named.
      - high
      - Offset sigma at most 5 mV, strobe 2 ns after the pFET gate, residual
        budgeted as LSB, half the strobe delay, offset and step error.
-     - comparator bench over 10 seeds; residual_mismatch (RESULT_R2)
+     - comparator bench over 10 seeds; residual_mismatch (offset sigma 3.42 mV over 10 samples, decision 2.61 ns at 10 mV, typical; residual_mismatch in the signoff run)
    * - R3
      - The logic runs in Icarus, so its power never leaves the storage
        capacitor in simulation.
@@ -48,7 +48,7 @@ signoff/kaiboost.toml on schematics, at the corner named.
        the same corner and charges its energy to efficiency, stored power,
        net charge and control power.
      - tests/test_boost.py (known-answer accounting); logic_uw of every boost
-       run (RESULT_R3)
+       run (logic_uw printed by every boost run)
    * - R4
      - At ten times the room-temperature pFET leakage, net charge at 100 mV,
        fast_hot, is about -40 pC a cycle.
@@ -56,7 +56,7 @@ signoff/kaiboost.toml on schematics, at the corner named.
      - pFET leakage budget 0.8 uW at ff, 1.32 V, 70 C, met by width and
        length in the sizing tool.
      - switch bench off current at fast_hot; net_charge_100mv at fast_hot
-       (RESULT_R4)
+       (pFET off current 612 nA at fast_hot against 630 nA; net_charge_100mv in the signoff run)
    * - R5
      - With the code pinned at 31 at 400 mV, the pFET drain-well junction
        conducts for tens of ns, X reaches 2 V and half of the current goes
@@ -65,7 +65,7 @@ signoff/kaiboost.toml on schematics, at the corner named.
      - A kit pnpMPA on LX, VOUT and VSS in the top, a code map reaching 0.26,
        dead time 1 to 2 ns, and the boost bench prints the highest and lowest
        V(LX) and the time above 1.65 V a cycle.
-     - lx_max_v, lx_min_v and lx_above_ns of every boost run (RESULT_R5)
+     - lx_max_v, lx_min_v and lx_above_ns of every boost run (printed by every boost run)
    * - R6
      - A one-shot that powers up busy, or a decision that never resolves,
        stops every later cycle or steps the code on a stale decision.
@@ -74,14 +74,14 @@ signoff/kaiboost.toml on schematics, at the corner named.
        interlock, DONE only on a resolved decision, code steps only with
        DONE.
      - powerup bench; comparator bench at INP = INN; deadtime bench under a
-       NON glitch (RESULT_R6)
+       NON glitch (first NON pulse 1.00 period after the ramp from a set done latch; done_equal = 0; overlap 0 ns at every corner)
    * - R7
      - 16 uW into 1 uF raises the rail 30 mV over 40 cycles, which moves
        tauP by 1.4 LSB.
      - high
      - A load across the storage sized by Voc, counted in the net storage
        power.
-     - rail_drift_mv of every boost run (RESULT_R7)
+     - rail_drift_mv of every boost run (printed by every boost run)
    * - R8
      - A 3 ns LSB at 10 to 50 nA is 51 to 254 aF, below the smallest MIM
        unit.
@@ -89,14 +89,14 @@ signoff/kaiboost.toml on schematics, at the corner named.
      - One-shot and ladder run from a 0.4 to 1 uA mirror while active, so
        one LSB is one drawn unit capacitor, in a tapped chain with a 32:1
        select.
-     - ladder bench over 32 codes and 10 seeds (RESULT_R8)
+     - ladder bench over 32 codes and 10 seeds (fine LSB 2.33 ns on average at typical, but single steps range from 1.2 to 3.8 ns and code 20 read 22.5 ns in the bench, listed in signoff/pending; mismatch samples not run on this ladder)
    * - R9
      - 24 whole-converter runs at 8 minutes each, and ngspice capping the
        step at the print step.
      - medium
      - An explicit maximum step in every converter run, 40 cycles only
        where calibration timing is judged.
-     - cpu_s of every boost run (RESULT_R9)
+     - cpu_s of every boost run (1960 s for 40 cycles at fast_hot, about eight times the plan's 4 minutes; see section 3)
 
 2. Second review
 ================
@@ -120,14 +120,14 @@ while its part is not built.
      - high
      - A bias-ready output (RDY) of the bias cell blocks the one-shot and
        holds PON low.
-     - RESULT_S1
+     - powerup bench: PON stays at 0.3 uV until RDY rises, and the first nFET pulse follows RDY
    * - S2
      - Without wire capacitance on its 2 fF internal nodes, the ladder's LSB
        is 1.5 times the simulated one and the residual budget reaches 5.7%.
      - high
      - Estimated wire loads on the internal nets of every undrawn leaf, and
        the LSB sized with them.
-     - ladder bench (RESULT_S2)
+     - ladder bench (1 fF on every rung, ramp and tap net; LSB 2.33 ns with them, typical)
    * - S3
      - Capacitance-only extraction leaves the switch finger and bus
        resistance out, and 0.3 ohm costs 2.5 points of efficiency.
@@ -142,4 +142,15 @@ while its part is not built.
      - medium
      - The logic's charge is subtracted from net charge, and its power from
        the stored power.
-     - tests/test_boost.py; net_charge_pc of every boost run (RESULT_S4)
+     - tests/test_boost.py; net_charge_pc of every boost run (known-answer cases pass)
+
+3. Run time
+===========
+
+A 40-cycle converter run at fast_hot took 1960 s of CPU time and a 24-cycle
+run 1150 s, against the plan's 4 minutes. Each run evaluates about 700 PSP
+transistors at every time point, and the ring of the inductor with node X
+after each pFET pulse, the 10 ns time grid of the switching window and the
+1 fC charge tolerance set most of the time points. The whole sign-off run,
+with 19 converter runs and the planted faults on 8 cores, is about an hour
+and a quarter.

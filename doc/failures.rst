@@ -92,8 +92,10 @@ edge, on a node with almost no capacitance (an unloaded inverter output, or
 the inner node of a kit buffer). The time of the stop moved with the
 maximum step and the tolerances, and no option removed it. The logic's
 energy run drives its buffers with 1 ns edges, every internal net of the
-leaf cells carries an estimated wire load, and a converter run that stops
-is repeated with another maximum step and time grid, at most four times.
+leaf cells carries an estimated wire load. A converter run that stops is
+not repeated: repeats with other time grids stopped as well and made a
+sign-off run longer than its two hours, so the run fails and its rows stand
+in signoff/pending.
 
 Since the time grid of 2.9 was added, the stops seen fell in two places at
 fast_hot: in the dead time after the nFET opens, and about 4 ns into a
@@ -133,7 +135,23 @@ time.
 3. Timing blocks
 ================
 
-3.1 Ladder too large to simulate
+3.1 Bias reference oscillating
+------------------------------
+
+With 37 fF on node X, the bias core oscillated: the 16 MOhm rhigh resistor's
+0.25 pF of parasitic capacitance put a pole at VR below the local loop's
+unity gain. 0.6 pF of MIM on X makes it the dominant pole (bias bench,
+typical).
+
+3.2 Start-up pulse too short
+----------------------------
+
+The first start-up pulse charged its timing node through a full-size mirror
+and ended before the core could sustain itself. An eighth-size mirror
+(MP4), 0.2 pF on S and positive feedback through MPF1 and MPF2 fixed it
+(startup bench, reached_pct = 100 at typical, slow_cold and fast_hot).
+
+3.3 Ladder too large to simulate
 --------------------------------
 
 The first ladder held 560 transistors with a weak pull-up on every rung, and
@@ -145,7 +163,7 @@ and trip inverter) with a tree of transmission gates for the tap select,
 325 transistors in all, and the one-shot as a ramp with a trip inverter and
 a done latch, 47 transistors.
 
-3.2 DC operating point of a full chain
+3.4 DC operating point of a full chain
 --------------------------------------
 
 With START low at time zero the redrawn chain rested full, and the
@@ -154,7 +172,7 @@ both failed). The ladder now has an arming latch that START sets and the end
 of the selected rung clears, so the chain is empty between pulses and its
 DC state is unique.
 
-3.3 NON pulse at the falling clock edge
+3.5 NON pulse at the falling clock edge
 ---------------------------------------
 
 The one-shot's done latch was cleared by the same clock buffer that gates
@@ -162,10 +180,42 @@ the pulse, and a 2 ns NON pulse followed each falling edge, which a pFET
 pulse of a full tauP followed in turn. The latch is now cleared two gates
 after the clock falls.
 
-3.4 xschem exit code 10
+3.6 xschem exit code 10
 -----------------------
 
 xschem netlisted the generated one-shot and ladder but exited with code 10,
 because xschem's own symbol drawing marked IBIAS inout while the schematic
 pin is an input. The generator now gives every symbol pin its port's
 direction.
+
+4. Comparator and dead time
+===========================
+
+4.1 Decision at equal inputs
+----------------------------
+
+An exactly symmetric StrongARM still resolved at INP = INN, seeded by the
+simulator's tolerance, and the set nodes of the two result latches were
+loaded unevenly. Mirrored result latches and a decision deadline about 1 ns
+after the latch clock fixed it: a decision slower than the deadline gives no
+DONE, and the logic holds the code (comparator bench, done_equal = 0).
+
+4.2 Offset of the plain StrongARM
+---------------------------------
+
+With its input common mode at the rail, the StrongARM's input pair went into
+triode once the latch nFETs conducted, and latch mismatch reached the input
+at twice its size or more: 15.8 mV sigma over 10 seeds against 5 mV. A weak
+tail, larger latch devices and two double-tail variants did not help. Two
+resistor-loaded preamplifier stages, powered only while STROBE is high, bring
+the latch's input to about 0.6 V, and the offset to 3.42 mV sigma
+(comparator bench, typical, 10 samples). The kit's mismatch library models
+MOS devices only, so rhigh mismatch is not in that figure.
+
+4.3 Dead time spread over corners
+---------------------------------
+
+An inverter chain loaded by MIM spread the dead time from 0.81 to 2.23 ns
+over the corners. The delay is now an rppd-MIM RC after a balanced GN sense
+inverter, and the dead time is 1.33, 1.89 and 1.08 ns at typical, slow_cold
+and fast_hot with the real drivers and switches (deadtime bench).

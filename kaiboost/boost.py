@@ -28,8 +28,8 @@ SOURCE_OHM    = 500.0
 EDGE          = 10e-9     # clock and control edges
 LOGIC_EDGE    = 1e-9      # edges into the logic's input buffers
 STRESS_VOLTS  = 1.65      # thin-oxide rating on node X
-ATTEMPTS      = ((1e-6, 10e-9), (0.7e-6, 7e-9), (0.45e-6, 13e-9), (0.3e-6, 5e-9))
-                          # maximum step and time grid, one converter attempt each
+MAX_STEP      = 1e-6      # explicit, as ngspice would cap it at the print step
+FINE_STEP     = 10e-9     # time grid while the converter switches
 ACTIVE        = 2.5e-6    # switching window after each rising edge
 LOAD_GUESS    = 0.7       # efficiency assumed when sizing the load
 LOAD_FLOOR_V  = 0.08      # no load below this open-circuit voltage
@@ -231,14 +231,6 @@ print logic_uw
 # Simulation
 # ---------------------------------------------------------------------------
 
-class StepTooSmall(RuntimeError):
-    """ngspice stopped with 'timestep too small'."""
-
-    def __init__(self, message, seconds):
-        super().__init__(message)
-        self.seconds = seconds
-
-
 def _spice(folder, name, text):
     path = folder / name
     path.write_text(text)
@@ -251,7 +243,7 @@ def _spice(folder, name, text):
     output = log.read_text(errors="replace")
     seconds = (after.ru_utime - before.ru_utime) + (after.ru_stime - before.ru_stime)
     if "timestep too small" in output.lower():
-        raise StepTooSmall(f"ngspice lost the time step on {path}; see {log}", seconds)
+        raise RuntimeError(f"ngspice lost the time step on {path}; see {log}")
     if result.returncode != 0 or "simulation interrupted" in output.lower():
         raise RuntimeError(f"ngspice failed on {path}; see {log}")
     return output, seconds
@@ -317,25 +309,13 @@ def simulate(run):
     compile_logic(run.folder)
     logic_uw = logic_power_uw(run)
     # ngspice now and then stops with 'timestep too small' in the dead time
-    # or just after a logic event. Another grid moves every time point, so a
-    # run that stops is repeated with the next one.
-    seconds = 0.0
-    for attempt, (max_step, fine_step) in enumerate(ATTEMPTS, start=1):
-        text, load = deck(run, max_step, fine_step)
-        try:
-            _, spent = _spice(run.folder, "converter.sp", text)
-        except StepTooSmall as stop:
-            seconds += stop.seconds
-            print(f"boost: attempt {attempt} stopped, {stop}", file=sys.stderr)
-            continue
-        seconds += spent
-        break
-    else:
-        raise RuntimeError(f"ngspice lost the time step in all {len(ATTEMPTS)} attempts")
+    # or just after a logic event. The run then fails, and is not repeated,
+    # so that every run of the sign-off has a bounded time.
+    text, load = deck(run, MAX_STEP, FINE_STEP)
+    _, seconds = _spice(run.folder, "converter.sp", text)
     waves = rawfile.read(run.folder / "converter.raw")
     words, result = figures(run, waves, load, logic_uw)
     result["cpu_s"] = seconds
-    result["attempts"] = attempt
     return result, words
 
 

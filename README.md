@@ -23,7 +23,28 @@ The leaf cells are xschem schematics in cells/, written by the generators in cel
 
 Every figure below is from the schematics (no block is drawn yet) and names the run that made it. The full list of rows, with what is unmet, is signoff/pending.
 
-RESULTS_TABLE
+The whole-converter figures come from the boost runs of `signoff run signoff/kaiboost.toml` at fast_hot (ff, 1.32 V, 70 C), the only corner at which ngspice finished them; at typical and slow_cold the runs stop with 'timestep too small' (doc/failures.rst, 2.7), so those rows have no figure and stand in signoff/pending. The block figures come from `signoff sim signoff/kaiboost.toml BENCH --corner C`.
+
+| Figure | Value | Run |
+|---|---|---|
+| efficiency, 200 mV | 79.5% | boost, fast_hot, 40 cycles, schematic |
+| net storage power, 200 mV | 15.9 uW of 19.9 uW drawn | boost, fast_hot, 40 cycles, schematic |
+| residual after calibration, 200 mV | 3.25% (23.5% at code 16 before) | boost, fast_hot, 40 cycles, schematic |
+| calibration | code 16 to 8 in 10 cycles, then a 1 LSB dither | boost, fast_hot, 40 cycles, schematic |
+| control and gate drive | 1.62 uW, of which logic 0.31 uW | boost, fast_hot, 40 cycles, schematic |
+| net charge, 100 mV | +82.6 pC a cycle | boost, fast_hot, 24 cycles, schematic |
+| net charge, 60 mV (stretch) | -31.6 pC a cycle | boost, fast_hot, 24 cycles, schematic |
+| highest V(LX), time above 1.65 V | 1.71 V, 0 ns a cycle | boost, fast_hot, 40 cycles, schematic |
+| CPU time of a 40-cycle run | 1960 s | boost, fast_hot, schematic |
+| tauN at the middle trim code | 1364 ns, trim steps 10.4 to 12.2% | oneshot, typical, schematic |
+| ladder fine LSB | 2.33 ns on average, single steps 1.2 to 3.8 ns | ladder, typical, schematic |
+| comparator offset | 3.42 mV sigma over 10 samples | comparator, typical, schematic |
+| comparator decision, 10 mV | 2.61 / 3.84 / 2.22 ns | comparator, typical / slow_cold / fast_hot, schematic |
+| dead time, gate to gate | 1.33 / 1.89 / 1.08 ns | deadtime, typical / slow_cold / fast_hot, schematic |
+| switch on-resistance | 144 mOhm (nFET), 1.94 Ohm (pFET) | switches, typical, schematic |
+| pFET off current | 16.4 nA, 612 nA | switches, typical, fast_hot, schematic |
+| bias start-up | 100% of the forced current | startup, typical, slow_cold and fast_hot, schematic |
+| first nFET pulse from a set done latch | 1.00 period after the rail ramp | powerup, typical, schematic |
 
 ## Use
 
