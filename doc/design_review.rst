@@ -152,5 +152,5 @@ run 1150 s, against the plan's 4 minutes. Each run evaluates about 700 PSP
 transistors at every time point, and the ring of the inductor with node X
 after each pFET pulse, the 10 ns time grid of the switching window and the
 1 fC charge tolerance set most of the time points. The whole sign-off run,
-with 19 converter runs and the planted faults on 8 cores, is about an hour
-and a quarter.
+with 19 converter runs and the planted faults on 8 cores, is estimated at
+about an hour and a quarter from those figures.
