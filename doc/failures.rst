@@ -93,9 +93,10 @@ the inner node of a kit buffer). The time of the stop moved with the
 maximum step and the tolerances, and no option removed it. The logic's
 energy run drives its buffers with 1 ns edges, every internal net of the
 leaf cells carries an estimated wire load. A converter run that stops is
-not repeated: repeats with other time grids stopped as well and made a
-sign-off run longer than its two hours, so the run fails and its rows stand
-in signoff/pending.
+not repeated. A sign-off run that repeated stopped runs with other time
+grids had finished five of its nineteen converter runs after 53 minutes,
+with repeats stopping as well, so it was on course for more than its two
+hours. A stopped run now fails, and its rows stand in signoff/pending.
 
 Since the time grid of 2.9 was added, the stops seen fell in two places at
 fast_hot: in the dead time after the nFET opens, and about 4 ns into a
