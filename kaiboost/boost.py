@@ -60,12 +60,12 @@ def _bits(value, width):
     return [(value >> bit) & 1 for bit in range(width)]
 
 
-def time_grid(run, fine_step):
-    """Breakpoints every fine_step wherever a block can switch.
+def time_grid(run):
+    """Breakpoints every FINE_STEP wherever a block can switch.
 
     Inside a long step the one-shot's trip, the ladder and the latches can
     switch, and ngspice then takes the whole event in one step and may land
-    a latch in its other state. The grid holds the step to fine_step
+    a latch in its other state. The grid holds the step to FINE_STEP
     around reset, after every rising clock edge and at every falling edge.
     """
     windows = [(0.5e-6, 5e-6)]
@@ -74,14 +74,14 @@ def time_grid(run, fine_step):
         windows += [(edge - 20e-9, edge + ACTIVE), (edge + PERIOD / 2 - 20e-9, edge + PERIOD / 2 + 100e-9)]
     instants = []
     for start, stop in windows:
-        count = int(round((stop - start) / fine_step))
-        instants += [start + index * fine_step for index in range(count + 1)]
+        count = int(round((stop - start) / FINE_STEP))
+        instants += [start + index * FINE_STEP for index in range(count + 1)]
     pairs = [f"{instant:.10g} {1e-3 * (index % 2):g}" for index, instant in enumerate(instants)]
     rows = [" ".join(pairs[index:index + 8]) for index in range(0, len(pairs), 8)]
     return "Vgrid grid 0 PWL(0 0 " + "\n+ ".join(rows) + ")\nRgrid grid 0 1G\n"
 
 
-def board(run, max_step, fine_step):
+def board(run):
     """The converter's surroundings as SPICE lines."""
     vdd, stop = run.vdd, FIRST_EDGE + run.cycles * PERIOD + 2e-6
     load = load_ohm(run.voc, vdd)
@@ -153,20 +153,20 @@ Adac [d_c4 d_c3 d_c2 d_c1 d_c0] [c4_a c3_a c2_a c1_a c0_a] from_logic
 """ + "\n".join(f"Xbuf_code{bit} code{bit} c{bit}_a vddc vss sg13g2_buf_1" for bit in range(5)) + f"""
 
 * time grid
-{time_grid(run, fine_step)}
+{time_grid(run)}
 .ic v(store)={vdd} v(sto_a)={vdd} v(gen)={run.voc / 2} v(res_e)=0 v(sto_e)=0
-.tran 1n {stop:.9g} 0 {max_step:.3g}
+.tran 1n {stop:.9g} 0 {MAX_STEP:.3g}
 .save v(gen) i(Vsource) v(store) i(Vstore) i(Vctrl) i(Vind) v(lx) v(xdut.gp) v(clk)
 .save v(code0) v(code1) v(code2) v(code3) v(code4)
 """
     return lines, load
 
 
-def deck(run, max_step, fine_step):
+def deck(run):
     # reltol 1e-3 takes about a seventh of the time points of 1e-4. A charge
     # tolerance of 1 fC keeps latches of a few fF from flipping between time
     # points, which the default 10 fC allowed.
-    lines, load = board(run, max_step, fine_step)
+    lines, load = board(run)
     text = f"""* kaiboost whole-converter run
 .include {run.header}
 .option reltol=1e-3 chgtol=1e-15
@@ -311,7 +311,7 @@ def simulate(run):
     # ngspice now and then stops with 'timestep too small' in the dead time
     # or just after a logic event. The run then fails, and is not repeated,
     # so that every run of the sign-off has a bounded time.
-    text, load = deck(run, MAX_STEP, FINE_STEP)
+    text, load = deck(run)
     _, seconds = _spice(run.folder, "converter.sp", text)
     waves = rawfile.read(run.folder / "converter.raw")
     words, result = figures(run, waves, load, logic_uw)
