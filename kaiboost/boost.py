@@ -30,9 +30,18 @@ LOGIC_EDGE    = 1e-9      # edges into the logic's input buffers
 STRESS_VOLTS  = 1.65      # thin-oxide rating on node X
 MAX_STEP      = 1e-6      # explicit, as ngspice would cap it at the print step
 FINE_STEP     = 10e-9     # time grid while the converter switches
-ACTIVE        = 2.5e-6    # switching window after each rising edge
+COARSE_STEP   = 50e-9     # time grid along the one-shot's ramp
 LOAD_GUESS    = 0.7       # efficiency assumed when sizing the load
 LOAD_FLOOR_V  = 0.08      # no load below this open-circuit voltage
+
+
+# Grid windows after each rising clock edge: start, stop, step
+GRID = [
+    (-20e-9,  200e-9,   FINE_STEP),     # rising edge and nFET turn-on
+    (200e-9,  1.05e-6,  COARSE_STEP),   # one-shot ramp
+    (1.05e-6, 2.0e-6,   FINE_STEP),     # nFET turn-off, pFET pulse, strobe
+    (PERIOD / 2 - 20e-9, PERIOD / 2 + 100e-9, FINE_STEP),   # falling edge and code step
+]
 
 
 @dataclass
@@ -61,29 +70,38 @@ def _bits(value, width):
 
 
 def time_grid(run):
-    """Breakpoints every FINE_STEP wherever a block can switch.
+    """Breakpoints wherever a block can switch, as a source that drives 1 GOhm.
 
     Inside a long step the one-shot's trip, the ladder and the latches can
     switch, and ngspice then takes the whole event in one step and may land
-    a latch in its other state. The grid holds the step to FINE_STEP
-    around reset, after every rising clock edge and at every falling edge.
+    a latch in its other state. Each breakpoint costs about four time
+    points, so the grid is fine only around reset, the clock edges and the
+    end of the nFET pulse, and coarse along the one-shot's ramp.
     """
-    windows = [(0.5e-6, 5e-6)]
+    windows = [(0.5e-6, 5e-6, FINE_STEP)]
     for cycle in range(run.cycles):
         edge = FIRST_EDGE + cycle * PERIOD
-        windows += [(edge - 20e-9, edge + ACTIVE), (edge + PERIOD / 2 - 20e-9, edge + PERIOD / 2 + 100e-9)]
-    instants = []
-    for start, stop in windows:
-        count = int(round((stop - start) / FINE_STEP))
-        instants += [start + index * FINE_STEP for index in range(count + 1)]
+        windows += [(edge + start, edge + stop, step) for start, stop, step in GRID]
+    instants = sorted({round(start + index * step, 13) for start, stop, step in windows
+                       for index in range(int(round((stop - start) / step)) + 1)})
     pairs = [f"{instant:.10g} {1e-3 * (index % 2):g}" for index, instant in enumerate(instants)]
     rows = [" ".join(pairs[index:index + 8]) for index in range(0, len(pairs), 8)]
     return "Vgrid grid 0 PWL(0 0 " + "\n+ ".join(rows) + ")\nRgrid grid 0 1G\n"
 
 
+def run_end(run):
+    """End of the last measured window, which is the next rising edge.
+
+    The run stops there. A rising edge inside the run but outside the time
+    grid starts an nFET pulse that ngspice steps across in 100 ns steps, and
+    Newton then fails on the one-shot's ramp.
+    """
+    return FIRST_EDGE + run.cycles * PERIOD
+
+
 def board(run):
     """The converter's surroundings as SPICE lines."""
-    vdd, stop = run.vdd, FIRST_EDGE + run.cycles * PERIOD + 2e-6
+    vdd, stop = run.vdd, run_end(run)
     load = load_ohm(run.voc, vdd)
     trims = " ".join("store" if bit else "0" for bit in _bits(run.trim, 3))
     lines = f"""
@@ -165,7 +183,9 @@ Adac [d_c4 d_c3 d_c2 d_c1 d_c0] [c4_a c3_a c2_a c1_a c0_a] from_logic
 def deck(run):
     # reltol 1e-3 takes about a seventh of the time points of 1e-4. A charge
     # tolerance of 1 fC keeps latches of a few fF from flipping between time
-    # points, which the default 10 fC allowed.
+    # points, which the default 10 fC allowed. ngspice drops trtol to 1 when
+    # the deck holds XSPICE devices, and xtrtol puts it back to 7, which
+    # halves the time points of a cycle.
     lines, load = board(run)
     text = f"""* kaiboost whole-converter run
 .include {run.header}
@@ -176,6 +196,7 @@ def deck(run):
 {lines}
 .control
 set num_threads=1
+set xtrtol=7
 set filetype=binary
 run
 write converter.raw
@@ -250,11 +271,11 @@ def _spice(folder, name, text):
 
 
 def logic_power_uw(run):
-    output, _ = _spice(run.folder, "logic.sp", logic_deck(run))
+    output, seconds = _spice(run.folder, "logic.sp", logic_deck(run))
     for line in output.splitlines():
         words = line.split()
         if len(words) == 3 and words[0] == "logic_uw" and words[1] == "=":
-            return float(words[2])
+            return float(words[2]), seconds
     raise RuntimeError(f"the logic run printed no power; see {run.folder / 'logic.log'}")
 
 
@@ -307,7 +328,7 @@ def figures(run, waves, load, logic_uw):
 
 def simulate(run):
     compile_logic(run.folder)
-    logic_uw = logic_power_uw(run)
+    logic_uw, logic_seconds = logic_power_uw(run)
     # ngspice now and then stops with 'timestep too small' in the dead time
     # or just after a logic event. The run then fails, and is not repeated,
     # so that every run of the sign-off has a bounded time.
@@ -315,7 +336,8 @@ def simulate(run):
     _, seconds = _spice(run.folder, "converter.sp", text)
     waves = rawfile.read(run.folder / "converter.raw")
     words, result = figures(run, waves, load, logic_uw)
-    result["cpu_s"] = seconds
+    result["cpu_s"] = seconds + logic_seconds
+    result["cpu_per_cycle_s"] = seconds / run.cycles
     return result, words
 
 

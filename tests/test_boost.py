@@ -79,3 +79,13 @@ def test_load_by_input():
     assert boost.load_ohm(0.2, 1.2) == pytest.approx(1.44 / (0.7 * 20e-6))
     assert boost.load_ohm(0.1, 1.2) == pytest.approx(4 * boost.load_ohm(0.2, 1.2))
     assert boost.load_ohm(0.06, 1.2) is None
+
+
+def test_run_ends_where_its_last_window_ends():
+    text, _ = boost.deck(_run())
+    tran = next(line for line in text.splitlines() if line.startswith(".tran"))
+    stop = float(tran.split()[2])
+    assert stop == pytest.approx(boost.FIRST_EDGE + CYCLES * boost.PERIOD, rel=1e-9)
+    grid = text[text.index("Vgrid"):text.index("Rgrid")].replace("\n+", " ")
+    instants = [float(word) for word in grid.split("PWL(")[1].rstrip(") \n").split()[::2]]
+    assert max(instants) < stop
