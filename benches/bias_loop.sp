@@ -1,0 +1,140 @@
+* bias_loop bench
+* ---------------------------------------------------------------------------
+* bias_loop.sp   phase margin of the bias core's loop
+* ---------------------------------------------------------------------------
+
+* ---------------------------------------------------------------------------
+* Reference as built
+* ---------------------------------------------------------------------------
+* Its rail carries an AC signal for the comparison with the closed copy.
+vdd     rail    0       dc {vdd} ac 1
+xbias   ib1 ib2 rdy rail 0              bias
+vload1  rail    load1   0
+xload1  ib1 ib1 load1 load1             sg13_lv_pmos w=0.3u l=4u ng=1 m=1
+xload2  ib2 ib2 rail rail               sg13_lv_pmos w=0.3u l=4u ng=1 m=1
+crdy    rdy     0       5f
+
+* ---------------------------------------------------------------------------
+* Copy of the cell with X and the gate of M2 as ports
+* ---------------------------------------------------------------------------
+* The loop has no port, so it is opened in this copy of cells/bias.sch, held to
+* the cell by the copy_error figures. A break port on M2's gate would retire it.
+.subckt bias_open IB1 IB2 RDY VDDC VSS X G
+XM1 X VR VSS VSS sg13_lv_nmos w=0.15u l=0.13u ng=1 m=1
+XR1 VR VSS VSS rhigh w=0.5e-6 l=107.6e-6 m=1 b=49
+XM2 Y G VR VSS sg13_lv_nmos w=0.3u l=1u ng=1 m=1
+XMP2 Y Y VDDC VDDC sg13_lv_pmos w=0.3u l=4u ng=1 m=1
+XMP1 X Y VDDC VDDC sg13_lv_pmos w=0.3u l=4u ng=1 m=1
+XCX X VSS cap_cmim w=20e-6 l=20e-6 m=1
+XCY Y VDDC cap_cmim w=5e-6 l=5e-6 m=1
+XMP3 Z Y VDDC VDDC sg13_lv_pmos w=0.3u l=4u ng=1 m=1
+XMZ Z Z VSS VSS sg13_lv_nmos w=0.3u l=8u ng=1 m=1
+XMO1 IB1 Z VSS VSS sg13_lv_nmos w=0.3u l=8u ng=1 m=1
+XMO2 IB2 Z VSS VSS sg13_lv_nmos w=0.3u l=8u ng=1 m=1
+XMP4 S Y VDDC VDDC sg13_lv_pmos w=0.15u l=16u ng=1 m=1
+XCS S VSS cap_cmim w=11.5e-6 l=11.5e-6 m=1
+XMLEAK S VSS VSS VSS sg13_lv_nmos w=0.15u l=1u ng=1 m=1
+XMPI1 SB S VDDC VDDC sg13_lv_pmos w=1u l=0.5u ng=1 m=1
+XMNI1 SB S VSS VSS sg13_lv_nmos w=0.15u l=4u ng=1 m=1
+XMPF1 SF Y VDDC VDDC sg13_lv_pmos w=0.3u l=4u ng=1 m=1
+XMPF2 S SB SF VDDC sg13_lv_pmos w=0.15u l=0.13u ng=1 m=1
+XMstart Y SB VSS VSS sg13_lv_nmos w=0.15u l=2u ng=1 m=1
+XMPI2 RDY SB VDDC VDDC sg13_lv_pmos w=0.3u l=0.13u ng=1 m=1
+XMNI2 RDY SB VSS VSS sg13_lv_nmos w=0.15u l=0.13u ng=1 m=1
+CW1 X VSS 0.5f m=1
+CW2 VR VSS 0.5f m=1
+CW3 Y VSS 0.5f m=1
+CW4 Z VSS 0.5f m=1
+CW5 S VSS 0.5f m=1
+CW6 SB VSS 0.5f m=1
+CW7 SF VSS 0.5f m=1
+.ends
+
+* ---------------------------------------------------------------------------
+* Copy with its loop closed, against the cell
+* ---------------------------------------------------------------------------
+vddc    railc   0       dc {vdd} ac 1
+xclosed cb1 cb2 crdy railc 0 xc xc      bias_open
+vloadc1 railc   loadc1  0
+xloadc1 cb1 cb1 loadc1 loadc1           sg13_lv_pmos w=0.3u l=4u ng=1 m=1
+xloadc2 cb2 cb2 railc railc             sg13_lv_pmos w=0.3u l=4u ng=1 m=1
+ccrdy   crdy    0       5f
+
+* ---------------------------------------------------------------------------
+* Copy with its loop opened
+* ---------------------------------------------------------------------------
+vddo    railo   0       {vdd}
+xopen   ob1 ob2 ordy railo 0 x g        bias_open
+vloado1 railo   loado1  0
+xloado1 ob1 ob1 loado1 loado1           sg13_lv_pmos w=0.3u l=4u ng=1 m=1
+xloado2 ob2 ob2 railo railo             sg13_lv_pmos w=0.3u l=4u ng=1 m=1
+cordy   ordy    0       5f
+
+* ---------------------------------------------------------------------------
+* Break: closed for DC, open for AC
+* ---------------------------------------------------------------------------
+* The gate of M2 (about 4 fF) is left off X, which carries 0.6 pF of MIM.
+lbreak  x       g       1e12
+cinject inject  g       1
+vtest   inject  0       dc 0 ac 1
+
+* The started point, as the start-up bench forces it
+.nodeset v(xbias.y)={vdd-0.38} v(xbias.x)=0.55 v(xbias.vr)=0.32 v(xbias.s)={vdd}
++        v(xclosed.y)={vdd-0.38} v(xc)=0.55 v(xclosed.vr)=0.32 v(xclosed.s)={vdd}
++        v(xopen.y)={vdd-0.38} v(x)=0.55 v(xopen.vr)=0.32 v(xopen.s)={vdd}
+
+.control
+set num_threads=1
+
+* Operating point
+op
+let ib_na             = i(vloado1)*1e9
+let ib_cell_na        = i(vload1)*1e9
+let dc_copy_error_pct = 100*(ib_na - ib_cell_na)/ib_cell_na
+print ib_na ib_cell_na dc_copy_error_pct
+set ib_op     = $&ib_na
+set dc_copy_op = $&dc_copy_error_pct
+
+* Loop gain, returned at X
+ac dec 40 1 1g
+let loop  = -v(x)/v(g)
+let gain  = db(loop)
+let phase = cph(loop)*180/pi
+
+* Closed copy against the cell, rail to IB1
+let copy_ratio        = i(vloadc1)/i(vload1)
+let ac_copy_error_pct = 100*vecmax(mag(copy_ratio - 1))
+print ac_copy_error_pct
+
+* Unity crossings
+let points    = length(gain)
+let above     = gain gt 0
+let steps     = abs(above[1,points-1] - above[0,points-2])
+let unity_crossings = mean(steps)*(points - 1)
+
+meas ac unity_gain_hz when gain=0 fall=1
+meas ac phase_unity find phase at=unity_gain_hz
+let dc_loop_gain_db  = gain[0]
+let phase_margin_deg = 180 + phase_unity
+print dc_loop_gain_db unity_gain_hz unity_crossings
+
+* A margin taken at the zero-current point, on a copy that has drifted from
+* the cell, or at one of several unity crossings, means nothing. It is
+* withheld, so the row fails for want of a figure.
+let copy_error_pct = abs($dc_copy_op) + ac_copy_error_pct
+if $ib_op lt 5
+  echo "no phase margin: the core sits at the zero-current point"
+else
+  if copy_error_pct gt 1
+    echo "no phase margin: the open copy no longer matches cells/bias.sch"
+  else
+    if unity_crossings ne 1
+      echo "no phase margin: the loop gain crosses unity more than once"
+    else
+      print phase_margin_deg
+    end
+  end
+end
+.endc
+
+.end
