@@ -1,20 +1,23 @@
 * powerup bench
 * ---------------------------------------------------------------------------
-* powerup.sp   first nFET pulse after a rail ramp from a busy one-shot
+* powerup.sp   ready gating and first nFET pulse after power-up
 * ---------------------------------------------------------------------------
 
 * ---------------------------------------------------------------------------
-* Rail, ramped from half its value
+* Rail, held low and then ramped
 * ---------------------------------------------------------------------------
-* The ramp starts at half the rail because a latch state forced at 0 V
-* would mean nothing, and the logic already holds its state at half the rail.
-vdd     rail    0       pwl(0 {vdd/2} 10u {vdd})
+* The rail rests at 0.25 V, where the logic holds and switches but the bias
+* start-up cannot finish, so a rising clock edge finds RDY low. From half the
+* rail RDY rose within 2 us, and the operating point there did not converge,
+* so the transient fallback dropped the .ic. The ramp runs while the clock is
+* low, and the first pulse fires on a flat rail.
+vdd     rail    0       pwl(0 0.25 55u 0.25 65u {vdd})
 xbias   ib1 ib2 rdy rail 0              bias
 
 * ---------------------------------------------------------------------------
 * Clock, 20 kHz, high at the start, buffered on the ramped rail
 * ---------------------------------------------------------------------------
-vclk    clk_s   0       pulse({vdd} 0 25u 10n 10n 24.99u 50u)
+vclk    clk_s   0       pulse({vdd} 0 5u 10n 10n 24.99u 50u)
 rclk    clk_s   clk_in  1k
 xbufp1  clk_b clk_in rail rail          sg13_lv_pmos w=0.6u l=0.13u ng=1 m=1
 xbufn1  clk_b clk_in 0 0                sg13_lv_nmos w=0.3u l=0.13u ng=1 m=1
@@ -45,37 +48,63 @@ rcode4  rail    code4   1k
 xladder non code0 code1 code2 code3 code4 ib2 rdy pon rail 0   ladder_p
 cpon    pon     0       10f
 
-.ic v(xdut.done)={vdd} v(xdut.doneb)=0 v(xdut.t)=0
-+   v(xbias.s)=0 v(xbias.x)=0 v(xbias.vr)=0 v(xbias.y)={vdd/2}
+.ic v(xdut.done)=0.25 v(xdut.doneb)=0 v(xdut.t)=0
++   v(xbias.s)=0 v(xbias.x)=0 v(xbias.vr)=0 v(xbias.y)=0.25
 
 * Nets of a few femtofarads hold about a femtocoulomb, so the charge
 * tolerance is cut from the default 10 fC to 1 fC. At the default, latches
 * were seen to flip between time points.
 .option chgtol=1e-15
 
-.tran 10n 120u 0 20n
+* At a 50 or 100 ns maximum step the ladder's arming latch flipped inside one
+* step, at the ramp or at a clock edge, and stray PON pulses appeared that 20
+* and 10 ns steps do not show.
+.tran 10n 83u 0 20n
 
 .control
 set num_threads=1
-save v(non) v(rail) v(rdy) v(pon)
+save v(rail) v(rdy) v(non) v(pon) v(clk)
 run
 
-meas tran vrail find v(rail) at=100u
-let half = vrail/2
-meas tran rise1 when v(non)=$&half rise=1
-meas tran fall1 when v(non)=$&half fall=1
-meas tran rdyup when v(rdy)=$&half rise=1
-meas tran ponearly max v(pon) from=0 to=$&rdyup
-meas tran ponrise  when v(pon)=$&half rise=1
-meas tran ponfall  when v(pon)=$&half fall=1
+* Levels against the rail of the moment
+let rdy_over = v(rdy) - 0.5*v(rail)
+let non_over = v(non) - 0.5*v(rail)
+let pon_over = v(pon) - 0.5*v(rail)
+let clk_over = v(clk) - 0.5*v(rail)
 
-let first_pulse_periods = rise1/50e-6
-let first_pulse_ns      = (fall1 - rise1)*1e9
-let rdy_us              = rdyup*1e6
-let pon_before_rdy_mv   = ponearly*1e3
-let first_pon_ns        = (ponfall - ponrise)*1e9
-let pon_after_non_ns    = (ponrise - fall1)*1e9
-print first_pulse_periods first_pulse_ns rdy_us pon_before_rdy_mv first_pon_ns pon_after_non_ns
+meas tran rdyup    when rdy_over=0 rise=1
+meas tran nonrise  when non_over=0 rise=1
+meas tran nonfall  when non_over=0 fall=1
+meas tran nonearly max v(non) from=0 to=$&rdyup
+meas tran ponearly max v(pon) from=0 to=$&rdyup
+meas tran ponstray max v(pon) from=$&rdyup to=$&nonrise
+meas tran ponrise  when pon_over=0 rise=1 from=$&nonfall
+meas tran ponfall  when pon_over=0 fall=1 from=$&nonfall
+
+* Rising clock edges that find RDY low
+let points = length(clk_over)
+let high   = clk_over gt 0
+let rising = high[1,points-1] gt high[0,points-2]
+let early  = time[1,points-1] lt rdyup
+let clock_rises_before_rdy = mean(rising*early)*(points - 1)
+
+* Time that PON spends high between RDY and the first pulse
+let step     = time[1,points-1] - time[0,points-2]
+let window   = (time[1,points-1] gt rdyup)*(time[1,points-1] lt nonrise)
+let stray    = (pon_over[1,points-1] gt 0)*window
+let pon_stray_ns = mean(step*stray)*(points - 1)*1e9
+
+let rdy_us               = rdyup*1e6
+let non_before_rdy_v     = nonearly
+let pon_before_rdy_v     = ponearly
+let pon_before_pulse_v   = ponstray
+let first_pulse_periods  = (nonrise - rdyup)/50e-6
+let first_pulse_ns       = (nonfall - nonrise)*1e9
+let first_pon_ns         = (ponfall - ponrise)*1e9
+let pon_after_non_ns     = (ponrise - nonfall)*1e9
+print rdy_us clock_rises_before_rdy non_before_rdy_v pon_before_rdy_v
+print pon_before_pulse_v pon_stray_ns
+print first_pulse_periods first_pulse_ns first_pon_ns pon_after_non_ns
 .endc
 
 .end
