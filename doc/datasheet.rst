@@ -109,6 +109,8 @@ tauN, middle trim code                       1364 ns                 oneshot, ty
 ladder fine LSB (mean, single steps)         2.33 ns, 1.2 to 3.8 ns  ladder, typical
 comparator offset sigma                      3.42 mV                 comparator, typical, 10 samples
 dead time, typical / slow_cold / fast_hot    1.33 / 1.89 / 1.08 ns   deadtime
+bias loop phase margin, corners as above     61.3 / 61.1 / 62.7 deg  bias_loop
+first nFET pulse after RDY                   0.41 period             powerup, typical
 ============================================ ======================= =====================================
 
 5. Porting note

@@ -74,7 +74,7 @@ signoff/kaiboost.toml on schematics, at the corner named.
        interlock, DONE only on a resolved decision, code steps only with
        DONE.
      - powerup bench; comparator bench at INP = INN; deadtime bench under a
-       NON glitch (first NON pulse 1.00 period after the ramp from a set done latch; done_equal = 0; overlap 0 ns at every corner)
+       NON glitch (first NON pulse 0.41 period after RDY from a set done latch; done_equal = 0; overlap 0 ns at every corner)
    * - R7
      - 16 uW into 1 uF raises the rail 30 mV over 40 cycles, which moves
        tauP by 1.4 LSB.
@@ -120,7 +120,7 @@ while its part is not built.
      - high
      - A bias-ready output (RDY) of the bias cell blocks the one-shot and
        holds PON low.
-     - powerup bench: PON stays at 0.3 uV until RDY rises, and the first nFET pulse follows RDY
+     - powerup bench: a rising clock edge arrives while RDY is low, NON and PON stay under 2 mV until RDY rises, and the first nFET pulse follows 0.41 period after RDY (typical)
    * - S2
      - Without wire capacitance on its 2 fF internal nodes, the ladder's LSB
        is 1.5 times the simulated one and the residual budget reaches 5.7%.

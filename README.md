@@ -44,7 +44,8 @@ The whole-converter figures come from the boost runs of `signoff run signoff/kai
 | switch on-resistance | 144 mOhm (nFET), 1.94 Ohm (pFET) | switches, typical, schematic |
 | pFET off current | 16.4 nA, 612 nA | switches, typical, fast_hot, schematic |
 | bias start-up | 100% of the forced current | startup, typical, slow_cold and fast_hot, schematic |
-| first nFET pulse from a set done latch | 1.00 period after the rail ramp | powerup, typical, schematic |
+| bias loop phase margin | 61.3 / 61.1 / 62.7 degrees, unity gain at 96 / 110 / 87 kHz | bias_loop, typical / slow_cold / fast_hot, schematic |
+| first nFET pulse from a set done latch | 0.41 period after RDY, with NON and PON under 2 mV through one rising clock edge before RDY | powerup, typical, schematic |
 
 ## Use
 
@@ -57,7 +58,7 @@ Two commands do all the set-up and work on a fresh machine of that kind:
 | `make boost` | installs the Python packages, netlists the cells, synthesises the logic and runs the converter at 200 mV, typical, 40 cycles, printing its figures |
 | `make test` | the same set-up, then the pytest cases and `signoff run signoff/kaiboost.toml` |
 
-Block benches run one at a time with `make bench-NAME` (switches, drivers, oneshot, ladder, bias, powerup, comparator, deadtime, startup), and the switch sizing with `python3 -m kaiboost.sizing --corner typical`.
+Block benches run one at a time with `make bench-NAME` (switches, drivers, oneshot, ladder, bias, bias_loop, powerup, comparator, deadtime, startup), and the switch sizing with `python3 -m kaiboost.sizing --corner typical`.
 
 ## Repository
 
