@@ -75,7 +75,7 @@ test: setup netlist logic
 # Block benches at typical
 # ---------------------------------------------------------------------------
 
-BLOCK_BENCHES := switches drivers oneshot ladder bias powerup comparator deadtime startup
+BLOCK_BENCHES := switches drivers oneshot ladder bias powerup comparator deadtime startup commutation
 
 .PHONY: $(addprefix bench-,$(BLOCK_BENCHES))
 $(addprefix bench-,$(BLOCK_BENCHES)): bench-%: netlist
