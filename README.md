@@ -25,6 +25,8 @@ Every figure below is from the schematics (no block is drawn yet) and names the 
 
 The whole-converter figures come from the boost runs of `signoff run signoff/kaiboost.toml` at fast_hot (ff, 1.32 V, 70 C), the only corner at which ngspice finished them; at typical and slow_cold the runs stop with 'timestep too small' (doc/failures.rst, 2.7), so those rows have no figure and stand in signoff/pending. The block figures come from `signoff sim signoff/kaiboost.toml BENCH --corner C`.
 
+The commutation bench runs the whole top on the converter's board for five cycles at the fixed codes 6, 16, 17, 18 and 20, with no calibration logic. For each code it prints the residual at pFET turn-off, the turn-off error in ns (positive while current still flows forward), EARLY and DONE before the falling clock edge, the switch overlap, the VDDC dip at turn-off and the highest V(LX). A decision counts as wrong where the residual exceeds 3% of the peak and EARLY disagrees with the current's sign, and the row commutation_decisions allows none. The boundary is the turn-off error at which the decision flips, the midpoint of the two codes that bracket it.
+
 | Figure | Value | Run |
 |---|---|---|
 | efficiency, 200 mV | 79.5% | boost, fast_hot, 40 cycles, schematic |
@@ -45,6 +47,12 @@ The whole-converter figures come from the boost runs of `signoff run signoff/kai
 | pFET off current | 16.4 nA, 612 nA | switches, typical, fast_hot, schematic |
 | bias start-up | 100% of the forced current | startup, typical, slow_cold and fast_hot, schematic |
 | first nFET pulse from a set done latch | 1.00 period after the rail ramp | powerup, typical, schematic |
+| wrong zero-current decisions at fixed codes | 0 / 0 / 0 | commutation, typical / slow_cold / fast_hot, schematic |
+| decision boundary, turn-off error | 0.25 ns, bracket 2.34 ns wide (codes 17 and 18) | commutation, typical, schematic |
+| zero-current code, 200 mV | 17.6 / below 16 / about 8 (the list brackets it closely at typical only) | commutation, typical / slow_cold / fast_hot, schematic |
+| switch overlap, VDDC dip at pFET turn-off | 0 ns; 25.6 / 15.2 / 39.2 mV | commutation, typical / slow_cold / fast_hot, schematic |
+| highest V(LX), time above 1.65 V | 1.72 V, 0.17 ns a cycle / 1.69 V, 0.30 ns / 1.54 V, 0 ns | commutation, typical / slow_cold / fast_hot, schematic |
+| CPU time of a commutation run | 346 / 386 / 318 s | commutation, typical / slow_cold / fast_hot, schematic |
 
 ## Use
 
@@ -57,7 +65,7 @@ Two commands do all the set-up and work on a fresh machine of that kind:
 | `make boost` | installs the Python packages, netlists the cells, synthesises the logic and runs the converter at 200 mV, typical, 40 cycles, printing its figures |
 | `make test` | the same set-up, then the pytest cases and `signoff run signoff/kaiboost.toml` |
 
-Block benches run one at a time with `make bench-NAME` (switches, drivers, oneshot, ladder, bias, powerup, comparator, deadtime, startup), and the switch sizing with `python3 -m kaiboost.sizing --corner typical`.
+Block benches run one at a time with `make bench-NAME` (switches, drivers, oneshot, ladder, bias, powerup, comparator, deadtime, startup, commutation), and the switch sizing with `python3 -m kaiboost.sizing --corner typical`.
 
 ## Repository
 
