@@ -133,6 +133,57 @@ step. Every converter run and block bench sets chgtol to 1 fC, which ran
 two fast_hot cases through that had stopped before, at about 25% more CPU
 time.
 
+2.11 Run ending on an unmeasured clock edge
+-------------------------------------------
+
+The converter's .tran ran 2 us past its last measured window, and those
+2 us held one more rising clock edge. The time grid covered only the
+measured cycles, so ngspice crossed the next one-shot ramp in 95 to 180 ns
+steps and Newton failed at its trip, which stopped every typical and
+slow_cold run after its last window had already been simulated. The run
+now ends at the end of its last window, which is that next rising edge
+(tests/test_boost.py checks the deck).
+
+2.12 Cost of a converter cycle
+------------------------------
+
+A converter cycle of the first build cost about 80 CPU s at typical
+against a budget of 20 s. A four-cycle run of the boost deck at typical,
+200 mV, outside signoff, measured each step below.
+
+============================================ ============ ===============
+Change                                        CPU s         time points
+============================================ ============ ===============
+first build, trtol 1, 10 ns grid               349           23066
+trtol 7 (``set xtrtol=7``)                     168           12695
+coarse grid along the one-shot's ramp          145           10663
+============================================ ============ ===============
+
+Each breakpoint of the grid costs about four time points, because ngspice
+restarts its step at a tenth of the spacing after each one. The first
+build's ladder switched one rung every 2.5 ns through the pFET pulse and
+held 325 of the 576 transistors. The single-ramp ladder of 44 transistors
+brought an eight-cycle run at typical to 82 CPU s at trtol 7 (1880 time
+points a cycle at 4.7 ms each), and a 40-cycle run at trtol 1 to 868 CPU s.
+trtol 7 and trtol 1 gave tauP within 0.1 ns and stored energy within 0.2%
+over those eight cycles.
+
+2.13 Lost time step at trtol 7
+------------------------------
+
+With trtol 7, whole-converter runs stopped with 'timestep too small' after
+1 to 17 cycles at every corner, and with trtol 1 a slow_cold run stopped in
+its third cycle. Each stop came while the one-shot's done latch was being
+set by its slowly tripping ramp, or at a pFET edge, and each named the
+pnpMPA. A probe that saved every node up to the stop showed nothing out of
+range. Neither a charge-conserving change (method trap), KLU, a lower
+trtol, more Newton iterations, a larger gmin, extra capacitance on the
+latch nodes nor positive feedback on the trip removed it. The absolute
+current tolerance did: at ngspice's default of 1 pA the pnpMPA's
+current-convergence test and the bridges' branches (about 10 pA) fail on
+numerical noise from the 4 mm switches, at any time step. With abstol at
+100 pA the stopped cases ran through.
+
 3. Timing blocks
 ================
 
