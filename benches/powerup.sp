@@ -32,8 +32,8 @@ rtrim2  rail    trim2   1k
 * ---------------------------------------------------------------------------
 * One-shot, forced busy
 * ---------------------------------------------------------------------------
-* The done latch starts set, so the one-shot waits for a falling clock
-* edge, with the clock high and the ramp empty. The reference starts off.
+* The ramp starts full, as after a pulse, so the one-shot must see the clock
+* low before it can fire again. The reference starts off.
 xdut    clk en rst_n trim0 trim1 trim2 ib1 rdy non rail 0   oneshot_n
 cnon    non     0       20f
 
@@ -48,7 +48,7 @@ rcode4  rail    code4   1k
 xladder non code0 code1 code2 code3 code4 ib2 rdy pon rail 0   ladder_p
 cpon    pon     0       10f
 
-.ic v(xdut.done)=0.25 v(xdut.doneb)=0 v(xdut.t)=0
+.ic v(xdut.t)=0.25
 +   v(xbias.s)=0 v(xbias.x)=0 v(xbias.vr)=0 v(xbias.y)=0.25
 
 * Nets of a few femtofarads hold about a femtocoulomb, so the charge
