@@ -33,6 +33,11 @@ FINE_STEP     = 10e-9     # time grid while the converter switches
 COARSE_STEP   = 50e-9     # time grid along the one-shot's ramp
 LOAD_GUESS    = 0.7       # efficiency assumed when sizing the load
 LOAD_FLOOR_V  = 0.08      # no load below this open-circuit voltage
+BAND_V        = 0.15      # lowest open-circuit voltage of the 200 mV band
+
+# Share of the available power stored at 200 mV, from 40-cycle runs of the
+# boost deck at each corner, so that the load holds the rail through a run
+STORED_SHARE = {"typical": 0.89, "slow_cold": 0.89, "fast_hot": 0.81}
 
 
 # Grid windows after each rising clock edge: start, stop, step
@@ -55,14 +60,16 @@ class Run:
     calibrate: bool = True
     code: int = 16
     trim: int = 4
+    corner: str = ""
 
 
-def load_ohm(voc, vdd):
+def load_ohm(voc, vdd, corner=None):
     """Storage load that holds the rail within a few mV over a run."""
     if voc < LOAD_FLOOR_V:
         return None
     available = voc ** 2 / (4 * SOURCE_OHM)
-    return vdd ** 2 / (LOAD_GUESS * available)
+    share = STORED_SHARE.get(corner, LOAD_GUESS) if voc >= BAND_V else LOAD_GUESS
+    return vdd ** 2 / (share * available)
 
 
 def _bits(value, width):
@@ -102,7 +109,7 @@ def run_end(run):
 def board(run):
     """The converter's surroundings as SPICE lines."""
     vdd, stop = run.vdd, run_end(run)
-    load = load_ohm(run.voc, vdd)
+    load = load_ohm(run.voc, vdd, run.corner)
     trims = " ".join("store" if bit else "0" for bit in _bits(run.trim, 3))
     lines = f"""
 * generator and input reservoir
@@ -184,8 +191,9 @@ def deck(run):
     # reltol 1e-3 takes about a seventh of the time points of 1e-4. A charge
     # tolerance of 1 fC keeps latches of a few fF from flipping between time
     # points, which the default 10 fC allowed. ngspice drops trtol to 1 when
-    # the deck holds XSPICE devices, and xtrtol puts it back to 7, which
-    # halves the time points of a cycle.
+    # the deck holds XSPICE devices. Setting it back to 7 halves the time
+    # points of a cycle, but runs then lost the time step at the slow trips
+    # of the ramps within a few cycles, so trtol stays at 1.
     lines, load = board(run)
     text = f"""* kaiboost whole-converter run
 .include {run.header}
@@ -196,7 +204,6 @@ def deck(run):
 {lines}
 .control
 set num_threads=1
-set xtrtol=7
 set filetype=binary
 run
 write converter.raw
@@ -351,7 +358,8 @@ def main():
         run = Run(voc=float(environment["SIGNOFF_VOC"]), cycles=int(float(environment["SIGNOFF_CYCLES"])),
                   vdd=float(environment["SIGNOFF_VDD"]), folder=Path(environment["SIGNOFF_DIR"]),
                   header=Path(environment["SIGNOFF_HEADER"]), netlist=Path(environment["SIGNOFF_NETLIST"]),
-                  trim=int(float(environment.get("SIGNOFF_TRIM", 4))))
+                  trim=int(float(environment.get("SIGNOFF_TRIM", 4))),
+                  corner=environment.get("SIGNOFF_CORNER", ""))
     except KeyError as missing:
         print(f"boost: the environment lacks {missing}", file=sys.stderr)
         return 2

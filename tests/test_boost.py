@@ -89,3 +89,10 @@ def test_run_ends_where_its_last_window_ends():
     grid = text[text.index("Vgrid"):text.index("Rgrid")].replace("\n+", " ")
     instants = [float(word) for word in grid.split("PWL(")[1].rstrip(") \n").split()[::2]]
     assert max(instants) < stop
+
+
+def test_load_by_corner_holds_the_stored_power():
+    stored = 0.81 * 20e-6
+    assert boost.load_ohm(0.2, 1.32, "fast_hot") == pytest.approx(1.32 ** 2 / stored)
+    assert boost.load_ohm(0.2, 1.2, "typical") < boost.load_ohm(0.2, 1.2)
+    assert boost.load_ohm(0.1, 1.2, "typical") == pytest.approx(boost.load_ohm(0.1, 1.2))
