@@ -52,14 +52,18 @@ if done is high and the cycle fired with en high, and it saturates at 0 and
 3.1 Cycle
 ---------
 
-The one-shot is armed while the clock is low and fires on the rising edge if
-EN, RST_N and the bias-ready flag are high. Its ramp is a MIM capacitor
-charged by 25 times the 20 nA reference, and the pulse ends when the ramp
-passes half the rail. The ladder is armed during tauN, starts when NON falls
-and ends PON when the selected rung has charged its own capacitor to half the
-rail, so tauP / tauN is a ratio of capacitors and currents of one kind. The
-dead-time block turns the pFET on a fixed delay after the nFET gate is sensed
-low, gates each driver by the other switch's sensed gate, and strobes the
+The one-shot fires on the rising clock edge if EN, RST_N and the bias-ready
+flag are high. Its ramp is a MIM capacitor charged by 25 times the 20 nA
+reference, and the pulse ends when the ramp passes the threshold of its trip
+inverter, near half the rail. The ramp stays full until the clock falls,
+which empties it and arms the next cycle, so a cycle cannot fire twice. The
+ladder starts when NON falls. Its ramp is charged by a mirror of the same
+kind up to a trip inverter of the same kind, and the code selects the ramp
+capacitance from 2.68 fF MIM units, so tauP / tauN is a ratio of
+capacitors. Code 0 gives tauP / tauN = 0.035, codes 1 to 28 step by 0.00184
+from 0.067 to 0.117, and codes 29 to 31 reach 0.259 (ladder bench,
+typical). The dead-time block turns the pFET on a fixed delay after the nFET
+gate is sensed low, gates each driver by the other switch's sensed gate, and strobes the
 comparator 2 ns after the pFET gate rises. The comparator has two
 resistor-loaded preamplifier stages, powered only while it is strobed, ahead
 of a StrongARM latch, because a StrongARM alone with its inputs at the rail
@@ -69,8 +73,8 @@ starts.
 3.2 Power-up
 ------------
 
-Until the bias reference has started, its ready flag holds the one-shot off
-and the ladder disarmed, so the pFET cannot be left on while no timing
+Until the bias reference has started, its ready flag holds the one-shot's
+ramp empty and PON low, so the pFET cannot be left on while no timing
 current flows. The IP has no overvoltage stop of its own: the sensor chip's
 storage monitor must drop EN before the rail passes 1.32 V.
 

@@ -144,13 +144,102 @@ while its part is not built.
        the stored power.
      - tests/test_boost.py; net_charge_pc of every boost run (known-answer cases pass)
 
-3. Run time
-===========
+3. Review of the first build
+============================
 
-A 40-cycle converter run at fast_hot took 1960 s of CPU time and a 24-cycle
-run 1150 s, against the plan's 4 minutes. Each run evaluates about 700 PSP
-transistors at every time point, and the ring of the inductor with node X
-after each pFET pulse, the 10 ns time grid of the switching window and the
-1 fC charge tolerance set most of the time points. The whole sign-off run,
-with 19 converter runs and the planted faults on 8 cores, is estimated at
-about an hour and a quarter from those figures.
+The first build was reviewed by reading every leaf, the top, the benches
+and the measurements, and by rerunning its benches. Each finding below came
+with a failing case. Rows marked open stand in signoff/pending.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 28 28
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run, result so far
+   * - D1
+     - The converter run ended 2 us after its last window, on a rising edge
+       outside the time grid, and Newton failed on the one-shot's ramp.
+     - high
+     - The run ends where its last window ends.
+     - tests/test_boost.py; boost at the three corners (RESULT_D1)
+   * - D2
+     - A converter cycle cost about 80 CPU s at typical, 325 of its 576
+       transistors in the ladder.
+     - high
+     - A single-ramp ladder of 44 transistors, a coarse grid along the
+       one-shot's ramp, the comparator fault on the short commutation bench.
+       trtol stays at 1 (doc/failures.rst, 2.13).
+     - cpu_per_cycle_s of every boost run (RESULT_D2)
+   * - D3
+     - tauN follows the rail, 12% short at ff, 1.08 V, 70 C.
+     - high
+     - A trip against a bias-derived reference shared with the ladder.
+     - open (tauN_follows_rail)
+   * - D4
+     - The comparator's preamplifier is in triode at a common mode at the
+       rail.
+     - medium
+     - An input stage made for the rail.
+     - open (comparator_input_stage)
+   * - D5
+     - The ladder's fine step was a difference of junction charges, 1.2 to
+       3.8 ns.
+     - high
+     - One ramp whose capacitance the code selects from drawn MIM units, a
+       1 pF MIM on its bias gate line, the one-shot's kind of mirror and trip.
+     - ladder bench: fine step 2.50 / 2.37 / 2.53 ns and worst step 0.010 /
+       0.013 / 0.034 LSB at typical / slow_cold / fast_hot; mismatch open
+       (ladder_mismatch)
+   * - D6
+     - No bench drove node X with real inductor current.
+     - medium to high
+     - The commutation bench runs the top on its board at fixed codes and
+       counts wrong decisions; the comparator fault aims at its row.
+     - commutation_decisions (RESULT_D6)
+   * - D7
+     - RDY was high 1 ns into the power-up bench, so its gating was never
+       exercised.
+     - medium
+     - The rail rests at 0.25 V through a rising clock edge before RDY.
+     - powerup, typical: NON and PON below 1.3 mV before RDY, first pulse
+       0.41 period after RDY
+   * - D8
+     - README figures that no run printed, and failure note 4.2 wrong on
+       rhigh mismatch.
+     - low
+     - Figures taken as the benches print them.
+     - the README and datasheet figures of this build name their runs; note
+       4.2 corrected
+   * - D9
+     - The schematics are generated grids of labels.
+     - medium
+     - Schematics drawn with wires as the source.
+     - ladder_p is drawn; the other leaves are open (schematics_drawn)
+   * - D10
+     - The pnpMPA counts the pFET drain junction twice.
+     - low
+     - The stress figures are quoted from the higher of the two settings.
+     - not done yet
+   * - D11
+     - The load was sized for 70% efficiency, so the rail drifted 6 mV and
+       the dither band walked.
+     - medium
+     - The load holds the power stored at each corner.
+     - rail_drift_mv of every boost run (RESULT_D11)
+   * - D12
+     - The code map's low end missed the 100 mV point.
+     - medium
+     - Code 0 at tauP / tauN = 0.035.
+     - ladder bench, typical: 0.0350; the 100 mV runs open
+       (low_input_code_range)
+   * - D13
+     - The bias core's loop stability was not shown.
+     - medium
+     - A bench that opens the loop at the gate of M2 with its DC path kept.
+     - bias_stability: 61.3 / 61.1 / 62.7 degrees at typical / slow_cold /
+       fast_hot
+

@@ -168,21 +168,54 @@ points a cycle at 4.7 ms each), and a 40-cycle run at trtol 1 to 868 CPU s.
 trtol 7 and trtol 1 gave tauP within 0.1 ns and stored energy within 0.2%
 over those eight cycles.
 
-2.13 Lost time step at trtol 7
-------------------------------
+2.13 Lost time step at the slow trips
+-------------------------------------
 
 With trtol 7, whole-converter runs stopped with 'timestep too small' after
-1 to 17 cycles at every corner, and with trtol 1 a slow_cold run stopped in
-its third cycle. Each stop came while the one-shot's done latch was being
-set by its slowly tripping ramp, or at a pFET edge, and each named the
-pnpMPA. A probe that saved every node up to the stop showed nothing out of
-range. Neither a charge-conserving change (method trap), KLU, a lower
-trtol, more Newton iterations, a larger gmin, extra capacitance on the
-latch nodes nor positive feedback on the trip removed it. The absolute
-current tolerance did: at ngspice's default of 1 pA the pnpMPA's
-current-convergence test and the bridges' branches (about 10 pA) fail on
-numerical noise from the 4 mm switches, at any time step. With abstol at
-100 pA the stopped cases ran through.
+0 to 17 cycles at every corner, and with trtol 1 a slow_cold run stopped in
+its third cycle. Every stop named the pnpMPA, which has a convergence test
+of its own. Probes that saved every node up to the stop showed the same
+moment each time: a ramp passing slowly through the threshold of its
+0.5 um trip inverter, in the one-shot (while that slow edge set the done
+latch, or the clock edge cleared it) or in the ladder. Newton then failed
+down to the smallest step, so no time step would have crossed the point.
+A run with the calibration logic and its bridges removed stopped as well.
+
+Tolerances only moved the stops. Method trap, KLU, trtol 3 and 4, more
+Newton iterations, gmin 0.1 nA/V, abstol 100 pA, vntol 10 uV, reltol 1e-4,
+backward Euler, 3 fF more on the latch nodes, positive feedback on the
+trip, and a trip inverter of L 0.13 um each left a stop within 40 cycles
+at one corner or more.
+
+The one-shot now ends its pulse on the tripped ramp itself: the ramp stays
+full until the clock falls, which also arms the next cycle, and the done
+latch is gone (33 transistors instead of 47). With that one-shot and
+trtol 1, 40-cycle runs finished at typical and slow_cold; with the old
+one-shot at trtol 1 they finished at typical and fast_hot. trtol 7 still
+stopped at the ladder's trip and at pFET edges, so the runs keep trtol 1.
+The cause inside the device models is not found.
+
+2.14 Operating point of the top at fixed codes
+----------------------------------------------
+
+The commutation bench's operating point failed to converge at some codes
+(typical code 22, fast_hot at several), and ngspice went on from a
+transient start with the storage near 0.25 V and no switching. Extra shunt
+resistance, nodesets on the top nets and longer iteration limits did not
+help. The bench holds every code bit low through the operating point, which
+converged at every corner, and applies the first code at 100 ns. A rail
+that starts low leaves the bench without figures, so its row fails.
+
+2.15 Power-up gating never exercised
+------------------------------------
+
+RDY rose 1 ns into the power-up bench, so PON held low until RDY was never
+shown. Ramped from half the rail, the operating point did not converge and
+the transient start dropped the .ic. The rail now rests at 0.25 V, where
+the logic holds its state and the bias start-up cannot finish, so a rising
+clock edge arrives with RDY low. At 50 to 100 ns maximum step the first
+ladder's arming latch flipped within one step and stray PON pulses
+appeared, so the bench keeps a 20 ns maximum step and prints pon_stray_ns.
 
 3. Timing blocks
 ================
@@ -220,17 +253,17 @@ a done latch, 47 transistors.
 
 With START low at time zero the redrawn chain rested full, and the
 operating point of the converter did not converge (gmin and source stepping
-both failed). The ladder now has an arming latch that START sets and the end
-of the selected rung clears, so the chain is empty between pulses and its
-DC state is unique.
+both failed). That ladder was given an arming latch that START set and the
+end of the selected rung cleared, so the chain was empty between pulses and
+its DC state unique. The single-ramp ladder of 3.7 has no chain.
 
 3.5 NON pulse at the falling clock edge
 ---------------------------------------
 
 The one-shot's done latch was cleared by the same clock buffer that gates
 the pulse, and a 2 ns NON pulse followed each falling edge, which a pFET
-pulse of a full tauP followed in turn. The latch is now cleared two gates
-after the clock falls.
+pulse of a full tauP followed in turn. The latch was then cleared two gates
+after the clock fell. The one-shot has had no done latch since 2.13.
 
 3.6 xschem exit code 10
 -----------------------
@@ -239,6 +272,29 @@ xschem netlisted the generated one-shot and ladder but exited with code 10,
 because xschem's own symbol drawing marked IBIAS inout while the schematic
 pin is an input. The generator now gives every symbol pin its port's
 direction.
+
+3.7 Ladder step from junction charge
+-----------------------------------
+
+The rung chain's fine step was a difference of junction charges and of
+kicks on its bias line, from 1.2 to 3.8 ns at typical. The ladder is now
+one ramp charged by a mirror of the one-shot's kind (7.5 by 4 um, 25 times
+a 0.3 by 4 um diode, 1 pF of MIM on the gate line) up to the one-shot's
+kind of trip inverter, and the code switches binary banks of 2.68 fF MIM
+units onto the ramp, so a step is one drawn unit. Coarse capacitors at
+first hung from series switches gated by CODE2 to CODE4, whose channel and
+junction charge joined the floating plates and gave 0.4 LSB steps at codes
+16, 24 and 28. A decoded switch beside each plate brought the worst step
+to 0.013 LSB (ladder bench, typical). The ladder has 44 transistors.
+
+3.8 tauP set by the previous code
+---------------------------------
+
+With 0.5 us between ladder pulses, four pulses at code 16 read 146.2 to
+155.7 ns, because the charge source's channel charge kicks its gate line
+by about 8 mV each time START empties the ramp. The 1 pF on the gate line
+and slots of 16 us in the ladder bench fixed it. The converter rests
+48 us between pulses.
 
 4. Comparator and dead time
 ===========================
@@ -261,8 +317,10 @@ at twice its size or more: 15.8 mV sigma over 10 seeds against 5 mV. A weak
 tail, larger latch devices and two double-tail variants did not help. Two
 resistor-loaded preamplifier stages, powered only while STROBE is high, bring
 the latch's input to about 0.6 V, and the offset to 3.42 mV sigma
-(comparator bench, typical, 10 samples). The kit's mismatch library models
-MOS devices only, so rhigh mismatch is not in that figure.
+(comparator bench, typical, 10 samples). An earlier version of this note
+said that the kit has no rhigh mismatch. That was wrong: a probe of 20
+rhigh of 0.5 by 10 um, run in the review of the first build, gave 2.6%
+sigma. Whether the comparator bench's samples draw it has not been checked.
 
 4.3 Dead time spread over corners
 ---------------------------------

@@ -40,6 +40,14 @@ BAND_V        = 0.15      # lowest open-circuit voltage of the 200 mV band
 STORED_SHARE = {"typical": 0.89, "slow_cold": 0.89, "fast_hot": 0.81}
 
 
+# Solver settings of the converter run, the second tried only after the
+# first loses the time step (doc/failures.rst, 2.13)
+TOLERANCES = ".option reltol=1e-3 chgtol=1e-15"
+CONVERTER_OPTIONS = ["", "rshunt=1e12"]
+
+# Solver settings of the logic's energy run, tried in turn
+LOGIC_OPTIONS = ["", "rshunt=1e12", "method=trap", "reltol=1e-3"]
+
 # Grid windows after each rising clock edge: start, stop, step
 GRID = [
     (-20e-9,  200e-9,   FINE_STEP),     # rising edge and nFET turn-on
@@ -187,7 +195,7 @@ Adac [d_c4 d_c3 d_c2 d_c1 d_c0] [c4_a c3_a c2_a c1_a c0_a] from_logic
     return lines, load
 
 
-def deck(run):
+def deck(run, options=""):
     # reltol 1e-3 takes about a seventh of the time points of 1e-4. A charge
     # tolerance of 1 fC keeps latches of a few fF from flipping between time
     # points, which the default 10 fC allowed. ngspice drops trtol to 1 when
@@ -197,7 +205,7 @@ def deck(run):
     lines, load = board(run)
     text = f"""* kaiboost whole-converter run
 .include {run.header}
-.option reltol=1e-3 chgtol=1e-15
+{TOLERANCES} {options}
 .include {run.netlist}
 .include {ROOT / "spice/kaiboost.spice"}
 .include {STDCELLS}
@@ -213,7 +221,7 @@ write converter.raw
     return text, load
 
 
-def logic_deck(run):
+def logic_deck(run, options=""):
     """The synthesised logic in kit transistors, dithering at 20 kHz.
 
     Its sources have 1 ns edges, because 10 ns edges into the kit buffers
@@ -223,7 +231,7 @@ def logic_deck(run):
     periods = 4
     return f"""* kaiboost calibration logic energy
 .include {run.header}
-.option chgtol=1e-15
+.option chgtol=1e-15 {options}
 .include {STDCELLS}
 .include {LOGIC}
 
@@ -259,6 +267,14 @@ print logic_uw
 # Simulation
 # ---------------------------------------------------------------------------
 
+class LostStep(RuntimeError):
+    """ngspice stopped with 'timestep too small'."""
+
+    def __init__(self, text, seconds):
+        super().__init__(text)
+        self.seconds = seconds
+
+
 def _spice(folder, name, text):
     path = folder / name
     path.write_text(text)
@@ -271,19 +287,37 @@ def _spice(folder, name, text):
     output = log.read_text(errors="replace")
     seconds = (after.ru_utime - before.ru_utime) + (after.ru_stime - before.ru_stime)
     if "timestep too small" in output.lower():
-        raise RuntimeError(f"ngspice lost the time step on {path}; see {log}")
+        raise LostStep(f"ngspice lost the time step on {path}; see {log}", seconds)
     if result.returncode != 0 or "simulation interrupted" in output.lower():
         raise RuntimeError(f"ngspice failed on {path}; see {log}")
     return output, seconds
 
 
 def logic_power_uw(run):
-    output, seconds = _spice(run.folder, "logic.sp", logic_deck(run))
-    for line in output.splitlines():
-        words = line.split()
-        if len(words) == 3 and words[0] == "logic_uw" and words[1] == "=":
-            return float(words[2]), seconds
-    raise RuntimeError(f"the logic run printed no power; see {run.folder / 'logic.log'}")
+    """The logic's power and the CPU seconds of every attempt.
+
+    The kit cells lose the time step at a clock edge in some mismatch
+    samples, each under other solver settings, so the short run is repeated
+    with the next settings of LOGIC_OPTIONS until one finishes.
+    """
+    seconds = 0.0
+    for attempt, options in enumerate(LOGIC_OPTIONS):
+        name = f"logic{attempt or ''}.sp"
+        try:
+            output, spent = _spice(run.folder, name, logic_deck(run, options))
+        except LostStep as lost:
+            seconds += lost.seconds
+            continue
+        seconds += spent
+        for line in output.splitlines():
+            words = line.split()
+            if len(words) == 3 and words[0] == "logic_uw" and words[1] == "=":
+                try:
+                    return float(words[2]), seconds
+                except ValueError:
+                    break
+        raise RuntimeError(f"the logic run printed no power; see {run.folder / name}")
+    raise RuntimeError(f"every logic run lost the time step; see {run.folder}")
 
 
 def compile_logic(folder):
@@ -336,13 +370,23 @@ def figures(run, waves, load, logic_uw):
 def simulate(run):
     compile_logic(run.folder)
     logic_uw, logic_seconds = logic_power_uw(run)
-    # ngspice now and then stops with 'timestep too small' in the dead time
-    # or just after a logic event. The run then fails, and is not repeated,
-    # so that every run of the sign-off has a bounded time.
-    text, load = deck(run)
-    _, seconds = _spice(run.folder, "converter.sp", text)
+    # A run that loses the time step is repeated once with the next settings,
+    # and fails after that, so every run has a bounded time.
+    seconds = 0.0
+    for attempt, options in enumerate(CONVERTER_OPTIONS, start=1):
+        text, load = deck(run, options)
+        try:
+            _, spent = _spice(run.folder, "converter.sp", text)
+        except LostStep as lost:
+            seconds += lost.seconds
+            if attempt == len(CONVERTER_OPTIONS):
+                raise
+            continue
+        seconds += spent
+        break
     waves = rawfile.read(run.folder / "converter.raw")
     words, result = figures(run, waves, load, logic_uw)
+    result["solver_attempt"] = attempt
     result["cpu_s"] = seconds + logic_seconds
     result["cpu_per_cycle_s"] = seconds / run.cycles
     return result, words

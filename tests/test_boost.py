@@ -96,3 +96,39 @@ def test_load_by_corner_holds_the_stored_power():
     assert boost.load_ohm(0.2, 1.32, "fast_hot") == pytest.approx(1.32 ** 2 / stored)
     assert boost.load_ohm(0.2, 1.2, "typical") < boost.load_ohm(0.2, 1.2)
     assert boost.load_ohm(0.1, 1.2, "typical") == pytest.approx(boost.load_ohm(0.1, 1.2))
+
+
+def _fake_spice(outcomes, decks):
+    def run(folder, name, text):
+        decks.append(text)
+        outcome = outcomes.pop(0)
+        if outcome is None:
+            raise boost.LostStep("lost", 2.0)
+        return outcome, 3.0
+    return run
+
+
+def test_logic_run_moves_to_the_next_settings_after_a_lost_step(monkeypatch):
+    decks = []
+    monkeypatch.setattr(boost, "_spice", _fake_spice([None, "logic_uw = 0.25\n"], decks))
+    assert boost.logic_power_uw(_run()) == (0.25, 5.0)
+    assert boost.LOGIC_OPTIONS[1] in decks[1].splitlines()[2]
+
+
+def test_logic_run_fails_when_every_setting_loses_the_step(monkeypatch):
+    monkeypatch.setattr(boost, "_spice", _fake_spice([None] * len(boost.LOGIC_OPTIONS), []))
+    with pytest.raises(RuntimeError):
+        boost.logic_power_uw(_run())
+
+
+def test_logic_run_without_a_figure_fails(monkeypatch):
+    monkeypatch.setattr(boost, "_spice", _fake_spice(["logic_uw = garbled\n"], []))
+    with pytest.raises(RuntimeError):
+        boost.logic_power_uw(_run())
+
+
+def test_second_converter_attempt_adds_its_settings():
+    plain, _ = boost.deck(_run())
+    second, _ = boost.deck(_run(), boost.CONVERTER_OPTIONS[1])
+    assert boost.CONVERTER_OPTIONS[1] not in plain
+    assert f"{boost.TOLERANCES} {boost.CONVERTER_OPTIONS[1]}" in second.splitlines()

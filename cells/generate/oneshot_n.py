@@ -39,9 +39,12 @@ ramp = [
 # The ramp itself holds the end of the pulse: it stays full until the clock
 # falls, so NON cannot fire twice in one period and no latch is needed. A
 # done latch set by the slowly tripping ramp stopped the converter runs with
-# 'timestep too small' at its set and at its clear.
+# 'timestep too small' at its set and at its clear. Once the trip starts,
+# MPFB fills the ramp, because the ramp alone is then only a few mV past the
+# trip and the nFET's turn-off edge 2 ns later pulled NON high again.
 logic = (
-    inverter("TRIP", "TRIPB", "T", wn="0.3u", wp="0.6u", l="0.5u", note="trip near half the rail")
+    [pmos("MPFB", "T", "TRIPB", VDD, "0.15u", "0.13u", note="hysteresis, fills the tripped ramp")]
+    + inverter("TRIP", "TRIPB", "T", wn="0.3u", wp="0.6u", l="0.5u", note="trip near half the rail")
     + inverter("CK1", "CLKB", "CLK", note="clock input")
     + inverter("CK2", "CLKI", "CLKB", note="clock input")
     + nand("GO", "GOB", ["EN", "RDY", "RST_N"], note="enable, bias ready and reset")
