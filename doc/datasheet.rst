@@ -90,32 +90,40 @@ cycle.
 4. Performance
 ==============
 
-The figures below come from ``signoff sim signoff/kaiboost.toml`` runs on
-the schematics, with every block at transistor level and the calibration
-logic in Icarus. No block is drawn, so no figure is from an extracted layout.
+The figures below are from the schematics, with every block at transistor
+level and the calibration logic in Icarus. No block is drawn, so no figure
+is from an extracted layout. The converter figures come from the boost runs
+of ``signoff run signoff/kaiboost.toml`` (commit c80065b), at 200 mV open circuit
+and 40 cycles unless stated. The table gives typical, slow_cold and
+fast_hot in that order.
 
-At typical and slow_cold, ngspice stops the whole-converter runs with
-'timestep too small' before their end, so the table holds the fast_hot runs
-and the block benches. The rows without a figure stand in signoff/pending.
+============================================ ===================== ===================== =====================
+Figure                                       typical               slow_cold             fast_hot
+============================================ ===================== ===================== =====================
+efficiency                                   89.15%                89.40%                80.16%
+net storage power                            17.82 uW              17.84 uW              16.02 uW
+residual after calibration                   1.91%                 1.69%                 1.71%
+residual at code 16, before calibration      9.38%                 4.17%                 28.4%
+cycles to settle, dither                     4, 1 LSB              22, 1 LSB             11, 1 LSB
+control and gate drive                       0.598 uW              0.419 uW              1.545 uW
+of which calibration logic                   0.019 uW              0.009 uW              0.311 uW
+highest V(LX)                                1.73 V                1.70 V                1.40 V
+time above 1.65 V a cycle                    0.18 ns               0.32 ns               0 ns
+net charge, 100 mV, 24 cycles                +141.7 pC             +177.7 pC             +39.4 pC
+net charge, 60 mV, 24 cycles                 +42.7 pC              +57.8 pC              -35.0 pC
+tauN, middle trim code                       1353.6 ns
+============================================ ===================== ===================== =====================
 
-============================================ ======================= =====================================
-Figure                                       Value                   Run
-============================================ ======================= =====================================
-efficiency, 200 mV                           79.5%                   boost, fast_hot, 40 cycles
-net storage power, 200 mV                    15.9 uW                 boost, fast_hot, 40 cycles
-residual after / before calibration          3.25% / 23.5%           boost, fast_hot, 40 cycles
-cycles to settle, dither                     10, 1 LSB               boost, fast_hot, 40 cycles
-control and gate drive (logic share)         1.62 uW (0.31 uW)       boost, fast_hot, 40 cycles
-net charge, 100 mV                           +82.6 pC a cycle        boost, fast_hot, 24 cycles
-net charge, 60 mV                            -31.6 pC a cycle        boost, fast_hot, 24 cycles
-highest V(LX)                                1.71 V                  boost, fast_hot, 40 cycles
-tauN, middle trim code                       1364 ns                 oneshot, typical
-ladder fine LSB (mean, single steps)         2.33 ns, 1.2 to 3.8 ns  ladder, typical
-comparator offset sigma                      3.42 mV                 comparator, typical, 10 samples
-dead time, typical / slow_cold / fast_hot    1.33 / 1.89 / 1.08 ns   deadtime
-bias loop phase margin, corners as above     61.3 / 61.1 / 62.7 deg  bias_loop
-first nFET pulse after RDY                   0.41 period             powerup, typical
-============================================ ======================= =====================================
+The residual after calibration over 10 mismatch samples at typical is 1.49
+to 2.90% in eight samples and 4.92% and 23.8% in the other two, whose
+zero-current codes lie near or below code 1 (signoff/pending). The tauN
+figure comes from the oneshot bench at typical. The highest V(LX) is quoted
+with the kit's pnpMPA on the pFET drain, which counts the drain junction a
+second time; without its capacitance the first build's highest V(LX) was
+34 mV higher.
+
+The block figures come from ``signoff sim signoff/kaiboost.toml BENCH``
+runs and are listed in the README with their runs.
 
 5. Porting note
 ===============

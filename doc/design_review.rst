@@ -31,7 +31,7 @@ signoff/kaiboost.toml on schematics, at the corner named.
      - tauN within 10% of 1.35 us at the middle trim code at every corner,
        and the fine segment of the code map spans tauP / tauN of 0.07 to
        0.115.
-     - oneshot bench at every trim code (tauN 1364 ns at the middle trim, steps of 10.4 to 12.2%, typical; the other corners are not run yet and are listed in signoff/pending)
+     - oneshot bench at every trim code (tauN 1353.6 ns at the middle trim, 725 to 1852 ns over the eight codes, typical; the other corners are not run on the present one-shot and are listed in signoff/pending)
    * - R2
      - A minimum input pair has 39 mV offset sigma, about 8% residual in the
        worst of 10 seeds, and the pFET's gate kick outweighs the ring at a
@@ -39,7 +39,7 @@ signoff/kaiboost.toml on schematics, at the corner named.
      - high
      - Offset sigma at most 5 mV, strobe 2 ns after the pFET gate, residual
        budgeted as LSB, half the strobe delay, offset and step error.
-     - comparator bench over 10 seeds; residual_mismatch (offset sigma 3.42 mV over 10 samples, decision 2.61 ns at 10 mV, typical; residual_mismatch in the signoff run)
+     - comparator bench over 10 seeds; residual_mismatch (offset sigma 3.42 mV over 10 samples, decision 2.61 ns at 10 mV, typical; residual_mismatch 1.49 to 2.90% in eight samples, 4.92% and 23.8% in two, signoff run of commit c80065b, pending)
    * - R3
      - The logic runs in Icarus, so its power never leaves the storage
        capacitor in simulation.
@@ -56,7 +56,7 @@ signoff/kaiboost.toml on schematics, at the corner named.
      - pFET leakage budget 0.8 uW at ff, 1.32 V, 70 C, met by width and
        length in the sizing tool.
      - switch bench off current at fast_hot; net_charge_100mv at fast_hot
-       (pFET off current 612 nA at fast_hot against 630 nA; net_charge_100mv in the signoff run)
+       (pFET off current 612 nA at fast_hot against 630 nA; net_charge_100mv +141.7 / +177.7 / +39.4 pC a cycle at typical / slow_cold / fast_hot, signoff run of commit c80065b)
    * - R5
      - With the code pinned at 31 at 400 mV, the pFET drain-well junction
        conducts for tens of ns, X reaches 2 V and half of the current goes
@@ -65,7 +65,7 @@ signoff/kaiboost.toml on schematics, at the corner named.
      - A kit pnpMPA on LX, VOUT and VSS in the top, a code map reaching 0.26,
        dead time 1 to 2 ns, and the boost bench prints the highest and lowest
        V(LX) and the time above 1.65 V a cycle.
-     - lx_max_v, lx_min_v and lx_above_ns of every boost run (printed by every boost run)
+     - lx_max_v, lx_min_v and lx_above_ns of every boost run (1.73 / 1.70 / 1.40 V and 0.18 / 0.32 / 0 ns a cycle at 200 mV, signoff run of commit c80065b; 400 mV is not run)
    * - R6
      - A one-shot that powers up busy, or a decision that never resolves,
        stops every later cycle or steps the code on a stale decision.
@@ -74,14 +74,14 @@ signoff/kaiboost.toml on schematics, at the corner named.
        interlock, DONE only on a resolved decision, code steps only with
        DONE.
      - powerup bench; comparator bench at INP = INN; deadtime bench under a
-       NON glitch (first NON pulse 0.41 period after RDY from a set done latch; done_equal = 0; overlap 0 ns at every corner)
+       NON glitch (first NON pulse 0.41 period after RDY with the ramp forced full; done_equal = 0; overlap 0 ns at every corner)
    * - R7
      - 16 uW into 1 uF raises the rail 30 mV over 40 cycles, which moves
        tauP by 1.4 LSB.
      - high
      - A load across the storage sized by Voc, counted in the net storage
        power.
-     - rail_drift_mv of every boost run (printed by every boost run)
+     - rail_drift_mv of every boost run (-0.33 / -0.68 / -0.38 mV at 200 mV, signoff run of commit c80065b)
    * - R8
      - A 3 ns LSB at 10 to 50 nA is 51 to 254 aF, below the smallest MIM
        unit.
@@ -89,14 +89,14 @@ signoff/kaiboost.toml on schematics, at the corner named.
      - One-shot and ladder run from a 0.4 to 1 uA mirror while active, so
        one LSB is one drawn unit capacitor, in a tapped chain with a 32:1
        select.
-     - ladder bench over 32 codes and 10 seeds (fine LSB 2.33 ns on average at typical, but single steps range from 1.2 to 3.8 ns and code 20 read 22.5 ns in the bench, listed in signoff/pending; mismatch samples not run on this ladder)
+     - ladder bench over 32 codes (single-ramp ladder, fine step 2.50 ns, worst step 0.0097 LSB, typical; the 10 seeds are not run and are listed in signoff/pending)
    * - R9
      - 24 whole-converter runs at 8 minutes each, and ngspice capping the
        step at the print step.
      - medium
      - An explicit maximum step in every converter run, 40 cycles only
        where calibration timing is judged.
-     - cpu_s of every boost run (1960 s for 40 cycles at fast_hot, about eight times the plan's 4 minutes; see section 3)
+     - cpu_s of every boost run (870 s for 40 cycles at typical, about 3.6 times the plan's 4 minutes; see D2)
 
 2. Second review
 ================
@@ -165,7 +165,7 @@ with a failing case. Rows marked open stand in signoff/pending.
        outside the time grid, and Newton failed on the one-shot's ramp.
      - high
      - The run ends where its last window ends.
-     - tests/test_boost.py; boost at the three corners (RESULT_D1)
+     - tests/test_boost.py; every boost run of the signoff run of commit c80065b finished, at the three corners and in the ten mismatch samples
    * - D2
      - A converter cycle cost about 80 CPU s at typical, 325 of its 576
        transistors in the ladder.
@@ -173,7 +173,7 @@ with a failing case. Rows marked open stand in signoff/pending.
      - A single-ramp ladder of 44 transistors, a coarse grid along the
        one-shot's ramp, the comparator fault on the short commutation bench.
        trtol stays at 1 (doc/failures.rst, 2.13).
-     - cpu_per_cycle_s of every boost run (RESULT_D2)
+     - cpu_per_cycle_s: 21.0 / 23.3 / 17.7 s at typical / slow_cold / fast_hot, 40 cycles, signoff run of commit c80065b; 5% over the 20 s budget at typical (converter_cycle_cost)
    * - D3
      - tauN follows the rail, 12% short at ff, 1.08 V, 70 C.
      - high
@@ -199,7 +199,7 @@ with a failing case. Rows marked open stand in signoff/pending.
      - medium to high
      - The commutation bench runs the top on its board at fixed codes and
        counts wrong decisions; the comparator fault aims at its row.
-     - commutation_decisions (RESULT_D6)
+     - commutation_decisions: 0 wrong decisions at every corner, signoff run of commit c80065b; the fault comparator_inputs_exchanged aims at this row
    * - D7
      - RDY was high 1 ns into the power-up bench, so its gating was never
        exercised.
@@ -229,7 +229,7 @@ with a failing case. Rows marked open stand in signoff/pending.
        the dither band walked.
      - medium
      - The load holds the power stored at each corner.
-     - rail_drift_mv of every boost run (RESULT_D11)
+     - rail_drift_mv: -0.33 / -0.68 / -0.38 mV at typical / slow_cold / fast_hot, signoff run of commit c80065b
    * - D12
      - The code map's low end missed the 100 mV point.
      - medium

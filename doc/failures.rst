@@ -166,7 +166,9 @@ held 325 of the 576 transistors. The single-ramp ladder of 44 transistors
 brought an eight-cycle run at typical to 82 CPU s at trtol 7 (1880 time
 points a cycle at 4.7 ms each), and a 40-cycle run at trtol 1 to 868 CPU s.
 trtol 7 and trtol 1 gave tauP within 0.1 ns and stored energy within 0.2%
-over those eight cycles.
+over those eight cycles. trtol 7 could not be kept (2.13), so a 40-cycle
+run at typical costs 870 CPU s, 21.0 s a cycle (signoff run of commit
+c80065b), against the budget of 20 s.
 
 2.13 Lost time step at the slow trips
 -------------------------------------
@@ -193,7 +195,11 @@ latch is gone (33 transistors instead of 47). With that one-shot and
 trtol 1, 40-cycle runs finished at typical and slow_cold; with the old
 one-shot at trtol 1 they finished at typical and fast_hot. trtol 7 still
 stopped at the ladder's trip and at pFET edges, so the runs keep trtol 1.
-The cause inside the device models is not found.
+With the feedback pFET of 2.16 a fast_hot run stopped once more, in its
+35th cycle, and the same deck with rshunt at 1e12 ran through, so a run
+that loses the time step is repeated once with that setting. Every run of
+the signoff run of commit c80065b finished at its first settings. The
+cause inside the device models is not found.
 
 2.14 Operating point of the top at fixed codes
 ----------------------------------------------
@@ -216,6 +222,28 @@ the logic holds its state and the bias start-up cannot finish, so a rising
 clock edge arrives with RDY low. At 50 to 100 ns maximum step the first
 ladder's arming latch flipped within one step and stray PON pulses
 appeared, so the bench keeps a 20 ns maximum step and prints pon_stray_ns.
+
+2.16 NON fired again after the trip
+-----------------------------------
+
+Without its done latch the one-shot's ramp is only a few mV past the trip
+when the nFET turns off 2 ns later, and the turn-off edge pulled TRIPB back
+for about 1 ns. NON then fired again, the pFET gate fell, rose and fell,
+and the residual read 97% (5 of 10 mismatch samples, and fast_hot at
+200 mV with 31.9% efficiency and the code run down to 0, in a signoff run
+before the fix). A 0.15 um pFET from the rail to the ramp, gated by TRIPB,
+now fills the ramp once the trip starts, which gives the trip hysteresis.
+tauN at the middle trim code moved from 1367.3 to 1353.6 ns (oneshot bench,
+typical).
+
+2.17 Logic energy run losing the time step
+------------------------------------------
+
+In one mismatch sample the logic's energy run lost the time step at a
+falling clock edge inside a kit buffer, and the converter run had no
+figures. rshunt at 1e12 and method trap each ran that sample through but
+stopped other samples, and reltol 1e-3 ran it through as well. The short logic run now tries those
+settings in turn until one finishes (tests/test_boost.py).
 
 3. Timing blocks
 ================

@@ -17,43 +17,66 @@ kaiboost is a thermoelectric-harvesting boost converter for a self-powered senso
           +------+ CODE[4:0] <---- kaiboost_cal (SystemVerilog) <+
 ```
 
-The leaf cells are xschem schematics in cells/, written by the generators in cells/generate/. The top, spice/kaiboost.spice, wires them and holds the vertical PNP of the pFET drain, the damped supply decoupling and the estimated wire loads between blocks. The calibration logic is rtl/kaiboost_cal.sv.
+The leaf cells are xschem schematics in cells/. ladder_p is drawn with wires; the others are still written by the generators in cells/generate/. The top, spice/kaiboost.spice, wires them and holds the vertical PNP of the pFET drain, the damped supply decoupling and the estimated wire loads between blocks. The calibration logic is rtl/kaiboost_cal.sv.
 
 ## Results
 
-Every figure below is from the schematics (no block is drawn yet) and names the run that made it. The full list of rows, with what is unmet, is signoff/pending.
+Every figure below is from the schematics (no block is drawn yet) and names the run that made it. The full list of what is unmet or not built is signoff/pending.
 
-The whole-converter figures come from the boost runs of `signoff run signoff/kaiboost.toml` at fast_hot (ff, 1.32 V, 70 C), the only corner at which ngspice finished them; at typical and slow_cold the runs stop with 'timestep too small' (doc/failures.rst, 2.7), so those rows have no figure and stand in signoff/pending. The block figures come from `signoff sim signoff/kaiboost.toml BENCH --corner C`.
+The whole-converter figures come from the boost runs of `signoff run signoff/kaiboost.toml` in a clean clone of this repository through `.ci/run` (commit c80065b, 8 cores), with every leaf as transistors and the calibration logic in Icarus through d_cosim. The block figures come from `signoff sim signoff/kaiboost.toml BENCH --corner C`.
 
-The commutation bench runs the whole top on the converter's board for five cycles at the fixed codes 6, 16, 17, 18 and 20, with no calibration logic. For each code it prints the residual at pFET turn-off, the turn-off error in ns (positive while current still flows forward), EARLY and DONE before the falling clock edge, the switch overlap, the VDDC dip at turn-off and the highest V(LX). A decision counts as wrong where the residual exceeds 3% of the peak and EARLY disagrees with the current's sign, and the row commutation_decisions allows none. The boundary is the turn-off error at which the decision flips, the midpoint of the two codes that bracket it.
+The converter figures at 200 mV open circuit and 40 cycles are listed below for the three corners.
+
+| Figure | typical | slow_cold | fast_hot |
+|---|---|---|---|
+| efficiency | 89.15% | 89.40% | 80.16% |
+| net storage power | 17.82 uW | 17.84 uW | 16.02 uW |
+| residual after calibration (at code 16 before) | 1.91% (9.38%) | 1.69% (4.17%) | 1.71% (28.4%) |
+| cycles to settle, dither | 4, 1 LSB | 22, 1 LSB | 11, 1 LSB |
+| codes of the dither | 11 and 12 | 20 and 21 | 4 and 5 |
+| control and gate drive (logic share) | 0.598 uW (0.019 uW) | 0.419 uW (0.009 uW) | 1.545 uW (0.311 uW) |
+| rail drift over the run | -0.33 mV | -0.68 mV | -0.38 mV |
+| highest V(LX), time above 1.65 V a cycle | 1.73 V, 0.18 ns | 1.70 V, 0.32 ns | 1.40 V, 0 ns |
+| CPU time of the run, a cycle | 870 s, 21.0 s | 962 s, 23.3 s | 735 s, 17.7 s |
+
+The figures at low input and over mismatch are listed below.
+
+| Figure | typical | slow_cold | fast_hot |
+|---|---|---|---|
+| net charge, 100 mV, 24 cycles | +141.7 pC a cycle | +177.7 pC | +39.4 pC |
+| efficiency, 100 mV | 68.1% | 77.2% | 20.9% |
+| code at 100 mV after 16 cycles | 0 and 1 | 0 and 1 | 0 and 1 |
+| net charge, 60 mV, 24 cycles (stretch) | +42.7 pC a cycle | +57.8 pC | -35.0 pC |
+| residual over 10 mismatch samples, 16 cycles | 1.49 to 2.90% in eight, 4.92% and 23.8% in two | | |
+
+At 100 and 60 mV the code runs down to 0 and the residual stays at 28 to 76%, because the zero-current point there lies at or below code 0. In mismatch sample 5 the zero-current code lies below code 1, so the code has not arrived by cycle 15 (signoff/pending). Every run above finished at its first solver settings.
+
+The commutation bench runs the whole top on the converter's board for six cycles at the fixed codes 2, 6, 10, 13, 16 and 22, with no calibration logic. For each code it prints the residual at pFET turn-off, the turn-off error in ns (positive while current still flows forward), EARLY and DONE before the falling clock edge, the switch overlap, the VDDC dip at turn-off and the highest V(LX). A decision counts as wrong where the residual exceeds 3% of the peak and EARLY disagrees with the current's sign, and the row commutation_decisions allows none.
+
+| Figure | typical | slow_cold | fast_hot |
+|---|---|---|---|
+| wrong decisions | 0 | 0 | 0 |
+| residual at codes 2, 6, 10, 13, 16, 22 | 17.0, 9.0, 1.1, -5.1, -10.5, -22.7% | 27.5, 20.9, 14.5, 9.9, 5.3, -4.8% | 1.2, -7.7, -16.2, -22.9, -29.5, -42.6% |
+| zero-current code | 10.5 | 19.2 | 2.5 |
+| switch overlap, VDDC dip at pFET turn-off | 0 ns, 25.8 mV | 0 ns, 15.2 mV | 0 ns, 39.3 mV |
+| highest V(LX), time above 1.65 V a cycle | 1.72 V, 0.17 ns | 1.69 V, 0.30 ns | 1.39 V, 0 ns |
+
+The block figures are listed below.
 
 | Figure | Value | Run |
 |---|---|---|
-| efficiency, 200 mV | 79.5% | boost, fast_hot, 40 cycles, schematic |
-| net storage power, 200 mV | 15.9 uW of 19.9 uW drawn | boost, fast_hot, 40 cycles, schematic |
-| residual after calibration, 200 mV | 3.25% (23.5% at code 16 before) | boost, fast_hot, 40 cycles, schematic |
-| calibration | code 16 to 8 in 10 cycles, then a 1 LSB dither | boost, fast_hot, 40 cycles, schematic |
-| control and gate drive | 1.62 uW, of which logic 0.31 uW | boost, fast_hot, 40 cycles, schematic |
-| net charge, 100 mV | +82.6 pC a cycle | boost, fast_hot, 24 cycles, schematic |
-| net charge, 60 mV (stretch) | -31.6 pC a cycle | boost, fast_hot, 24 cycles, schematic |
-| highest V(LX), time above 1.65 V | 1.71 V, 0 ns a cycle | boost, fast_hot, 40 cycles, schematic |
-| CPU time of a 40-cycle run | 1960 s | boost, fast_hot, schematic |
-| tauN at the middle trim code | 1364 ns, trim steps 10.4 to 12.2% | oneshot, typical, schematic |
-| ladder fine LSB | 2.33 ns on average, single steps 1.2 to 3.8 ns | ladder, typical, schematic |
+| tauN at the middle trim code | 1353.6 ns; 725 to 1852 ns over trim codes 0 to 7 | oneshot, typical, schematic |
+| ladder tauP at codes 0, 1, 16, 28, 31 | 47.7, 91.4, 128.9, 159.0, 352.7 ns | ladder, typical, schematic |
+| ladder fine step, worst step error | 2.50 ns (tauP / tauN 0.00185), 0.0097 LSB | ladder, typical, schematic |
+| ladder tauP / tauN at codes 0, 1, 28, 31 | 0.0353, 0.0676, 0.1175, 0.2607 | ladder, typical, schematic |
 | comparator offset | 3.42 mV sigma over 10 samples | comparator, typical, schematic |
 | comparator decision, 10 mV | 2.61 / 3.84 / 2.22 ns | comparator, typical / slow_cold / fast_hot, schematic |
 | dead time, gate to gate | 1.33 / 1.89 / 1.08 ns | deadtime, typical / slow_cold / fast_hot, schematic |
 | switch on-resistance | 144 mOhm (nFET), 1.94 Ohm (pFET) | switches, typical, schematic |
 | pFET off current | 16.4 nA, 612 nA | switches, typical, fast_hot, schematic |
-| bias start-up | 100% of the forced current | startup, typical, slow_cold and fast_hot, schematic |
+| bias start-up | 100% of the forced current | startup, typical / slow_cold / fast_hot, in the same signoff run |
 | bias loop phase margin | 61.3 / 61.1 / 62.7 degrees, unity gain at 96 / 110 / 87 kHz | bias_loop, typical / slow_cold / fast_hot, schematic |
-| first nFET pulse from a set done latch | 0.41 period after RDY, with NON and PON under 2 mV through one rising clock edge before RDY | powerup, typical, schematic |
-| wrong zero-current decisions at fixed codes | 0 / 0 / 0 | commutation, typical / slow_cold / fast_hot, schematic |
-| decision boundary, turn-off error | 0.25 ns, bracket 2.34 ns wide (codes 17 and 18) | commutation, typical, schematic |
-| zero-current code, 200 mV | 17.6 / below 16 / about 8 (the list brackets it closely at typical only) | commutation, typical / slow_cold / fast_hot, schematic |
-| switch overlap, VDDC dip at pFET turn-off | 0 ns; 25.6 / 15.2 / 39.2 mV | commutation, typical / slow_cold / fast_hot, schematic |
-| highest V(LX), time above 1.65 V | 1.72 V, 0.17 ns a cycle / 1.69 V, 0.30 ns / 1.54 V, 0 ns | commutation, typical / slow_cold / fast_hot, schematic |
-| CPU time of a commutation run | 346 / 386 / 318 s | commutation, typical / slow_cold / fast_hot, schematic |
+| power-up with the ramp forced full | NON and PON under 1.3 mV through a rising clock edge before RDY, first nFET pulse 0.41 period after RDY | powerup, typical, schematic |
 
 ## Use
 
@@ -72,7 +95,7 @@ Block benches run one at a time with `make bench-NAME` (switches, drivers, onesh
 
 | Folder | Contents |
 |---|---|
-| cells | xschem leaf schematics and symbols, and their generators in cells/generate |
+| cells | xschem leaf schematics and symbols, and the generators in cells/generate of all but ladder_p |
 | spice | kaiboost.spice, the top |
 | rtl | kaiboost_cal.sv, the calibration search |
 | benches | ngspice block benches |
