@@ -45,7 +45,7 @@ Rvss    vs_p   vss   50m
 * Storage and sensor load
 * ---------------------------------------------------------------------------
 
-* The load takes what the converter stores at 200 mV, about 14 uW.
+* The load takes 14 uW, a little less than the converter stores at 200 mV.
 Cstore  store  sto_e 1u
 Rstore  sto_e  0     10m
 Rload   store  0     {vdd * vdd / 14u}
