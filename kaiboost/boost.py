@@ -293,6 +293,26 @@ def _spice(folder, name, text):
     return output, seconds
 
 
+def _spice_in_turn(folder, stem, text_of, settings):
+    """The first run of text_of(options) that keeps its time step.
+
+    Returns its output, the CPU seconds of every attempt, the attempt's
+    number from 1 and its deck's name. A lost step on the last settings
+    fails.
+    """
+    seconds = 0.0
+    for attempt, options in enumerate(settings, start=1):
+        name = f"{stem}{attempt if attempt > 1 else ''}.sp"
+        try:
+            output, spent = _spice(folder, name, text_of(options))
+        except LostStep as lost:
+            seconds += lost.seconds
+            if attempt == len(settings):
+                raise
+            continue
+        return output, seconds + spent, attempt, name
+
+
 def logic_power_uw(run):
     """The logic's power and the CPU seconds of every attempt.
 
@@ -300,24 +320,16 @@ def logic_power_uw(run):
     samples, each under other solver settings, so the short run is repeated
     with the next settings of LOGIC_OPTIONS until one finishes.
     """
-    seconds = 0.0
-    for attempt, options in enumerate(LOGIC_OPTIONS):
-        name = f"logic{attempt or ''}.sp"
-        try:
-            output, spent = _spice(run.folder, name, logic_deck(run, options))
-        except LostStep as lost:
-            seconds += lost.seconds
-            continue
-        seconds += spent
-        for line in output.splitlines():
-            words = line.split()
-            if len(words) == 3 and words[0] == "logic_uw" and words[1] == "=":
-                try:
-                    return float(words[2]), seconds
-                except ValueError:
-                    break
-        raise RuntimeError(f"the logic run printed no power; see {run.folder / name}")
-    raise RuntimeError(f"every logic run lost the time step; see {run.folder}")
+    output, seconds, _, name = _spice_in_turn(run.folder, "logic", lambda options: logic_deck(run, options),
+                                              LOGIC_OPTIONS)
+    for line in output.splitlines():
+        words = line.split()
+        if len(words) == 3 and words[0] == "logic_uw" and words[1] == "=":
+            try:
+                return float(words[2]), seconds
+            except ValueError:
+                break
+    raise RuntimeError(f"the logic run printed no power; see {run.folder / name}")
 
 
 def compile_logic(folder):
@@ -372,18 +384,9 @@ def simulate(run):
     logic_uw, logic_seconds = logic_power_uw(run)
     # A run that loses the time step is repeated once with the next settings,
     # and fails after that, so every run has a bounded time.
-    seconds = 0.0
-    for attempt, options in enumerate(CONVERTER_OPTIONS, start=1):
-        text, load = deck(run, options)
-        try:
-            _, spent = _spice(run.folder, "converter.sp", text)
-        except LostStep as lost:
-            seconds += lost.seconds
-            if attempt == len(CONVERTER_OPTIONS):
-                raise
-            continue
-        seconds += spent
-        break
+    load = load_ohm(run.voc, run.vdd, run.corner)
+    _, seconds, attempt, _ = _spice_in_turn(run.folder, "converter", lambda options: deck(run, options)[0],
+                                            CONVERTER_OPTIONS)
     waves = rawfile.read(run.folder / "converter.raw")
     words, result = figures(run, waves, load, logic_uw)
     result["solver_attempt"] = attempt
