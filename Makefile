@@ -81,5 +81,13 @@ BLOCK_BENCHES := switches drivers oneshot ladder bias bias_loop powerup comparat
 $(addprefix bench-,$(BLOCK_BENCHES)): bench-%: netlist
 	signoff sim $(CONFIG) $* --corner typical
 
+# ---------------------------------------------------------------------------
+# Crossed corners, run outside CI and recorded in doc/crossings.rst
+# ---------------------------------------------------------------------------
+
+.PHONY: crossings
+crossings: netlist
+	$(PYTHON) -m kaiboost.crossings -j 2
+
 clean:
 	rm -rf build

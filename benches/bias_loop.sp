@@ -8,10 +8,9 @@
 * ---------------------------------------------------------------------------
 * Its rail carries an AC signal for the comparison with the closed copy.
 vdd     rail    0       dc {vdd} ac 1
-xbias   ib1 ib2 rdy rail 0              bias
+xbias   pb rdy rail 0                   bias
 vload1  rail    load1   0
-xload1  ib1 ib1 load1 load1             sg13_lv_pmos w=0.3u l=4u ng=1 m=1
-xload2  ib2 ib2 rail rail               sg13_lv_pmos w=0.3u l=4u ng=1 m=1
+xload1  0 pb load1 load1                sg13_lv_pmos w=1.65u l=20u ng=1 m=1
 crdy    rdy     0       5f
 
 * ---------------------------------------------------------------------------
@@ -19,7 +18,7 @@ crdy    rdy     0       5f
 * ---------------------------------------------------------------------------
 * The loop has no port, so it is opened in this copy of cells/bias.sch, held to
 * the cell by the copy_error figures. A break port on M2's gate would retire it.
-.subckt bias_open IB1 IB2 RDY VDDC VSS X G
+.subckt bias_open PB RDY VDDC VSS X G
 XM1 X VR VSS VSS sg13_lv_nmos w=0.15u l=0.13u ng=1 m=1
 XR1 VR VSS VSS rhigh w=0.5e-6 l=107.6e-6 m=1 b=49
 XM2 Y G VR VSS sg13_lv_nmos w=0.3u l=1u ng=1 m=1
@@ -29,8 +28,8 @@ XCX X VSS cap_cmim w=20e-6 l=20e-6 m=1
 XCY Y VDDC cap_cmim w=5e-6 l=5e-6 m=1
 XMP3 Z Y VDDC VDDC sg13_lv_pmos w=0.3u l=4u ng=1 m=1
 XMZ Z Z VSS VSS sg13_lv_nmos w=0.3u l=8u ng=1 m=1
-XMO1 IB1 Z VSS VSS sg13_lv_nmos w=0.3u l=8u ng=1 m=1
-XMO2 IB2 Z VSS VSS sg13_lv_nmos w=0.3u l=8u ng=1 m=1
+XMO1 PB Z VSS VSS sg13_lv_nmos w=0.3u l=8u ng=1 m=1
+XMPD PB PB VDDC VDDC sg13_lv_pmos w=1.65u l=20u ng=1 m=1
 XMP4 S Y VDDC VDDC sg13_lv_pmos w=0.15u l=16u ng=1 m=1
 XCS S VSS cap_cmim w=11.5e-6 l=11.5e-6 m=1
 XMLEAK S VSS VSS VSS sg13_lv_nmos w=0.15u l=1u ng=1 m=1
@@ -54,20 +53,18 @@ CW7 SF VSS 0.5f m=1
 * Copy with its loop closed, against the cell
 * ---------------------------------------------------------------------------
 vddc    railc   0       dc {vdd} ac 1
-xclosed cb1 cb2 crdy railc 0 xc xc      bias_open
+xclosed cpb crdy railc 0 xc xc          bias_open
 vloadc1 railc   loadc1  0
-xloadc1 cb1 cb1 loadc1 loadc1           sg13_lv_pmos w=0.3u l=4u ng=1 m=1
-xloadc2 cb2 cb2 railc railc             sg13_lv_pmos w=0.3u l=4u ng=1 m=1
+xloadc1 0 cpb loadc1 loadc1             sg13_lv_pmos w=1.65u l=20u ng=1 m=1
 ccrdy   crdy    0       5f
 
 * ---------------------------------------------------------------------------
 * Copy with its loop opened
 * ---------------------------------------------------------------------------
 vddo    railo   0       {vdd}
-xopen   ob1 ob2 ordy railo 0 x g        bias_open
+xopen   opb ordy railo 0 x g            bias_open
 vloado1 railo   loado1  0
-xloado1 ob1 ob1 loado1 loado1           sg13_lv_pmos w=0.3u l=4u ng=1 m=1
-xloado2 ob2 ob2 railo railo             sg13_lv_pmos w=0.3u l=4u ng=1 m=1
+xloado1 0 opb loado1 loado1             sg13_lv_pmos w=1.65u l=20u ng=1 m=1
 cordy   ordy    0       5f
 
 * ---------------------------------------------------------------------------
@@ -101,7 +98,7 @@ let loop  = -v(x)/v(g)
 let gain  = db(loop)
 let phase = cph(loop)*180/pi
 
-* Closed copy against the cell, rail to IB1
+* Closed copy against the cell, rail to the bias current
 let copy_ratio        = i(vloadc1)/i(vload1)
 let ac_copy_error_pct = 100*vecmax(mag(copy_ratio - 1))
 print ac_copy_error_pct

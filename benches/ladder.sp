@@ -10,7 +10,7 @@
 * Supply and reference
 * ---------------------------------------------------------------------------
 vdd     rail    0       pwl(0 0 10u {vdd})
-xbias   ib1 ib2 rdy rail 0              bias
+xbias   pb rdy rail 0              bias
 
 * ---------------------------------------------------------------------------
 * One-shot at the middle trim code, 20 kHz clock
@@ -22,7 +22,7 @@ rhigh   high_s  high    1k
 rlow    low     0       1k
 ven     en_s    0       pwl(0 0 1u {vdd} 40u {vdd} 40.01u 0)
 ren     en_s    en      1k
-xshot   clk en high low low high ib1 rdy non rail 0     oneshot_n
+xshot   clk en high low low high pb rdy non rail 0     oneshot_n
 cnon    non     0       20f
 
 * ---------------------------------------------------------------------------
@@ -49,7 +49,7 @@ rcode4  code4_s code4   1k
 * ---------------------------------------------------------------------------
 * Ladder, loaded by the dead-time gate (estimated 10 fF)
 * ---------------------------------------------------------------------------
-xdut    start code0 code1 code2 code3 code4 ib2 rdy pon rail 0  ladder_p
+xdut    start code0 code1 code2 code3 code4 pb rdy pon rail 0  ladder_p
 cpon    pon     0       10f
 
 * Nets of a few femtofarads hold about a femtocoulomb, so the charge

@@ -7,7 +7,7 @@
 * Supply and reference
 * ---------------------------------------------------------------------------
 vdd     rail    0       pwl(0 0 10u {vdd})
-xbias   ib1 ib2 rdy rail 0              bias
+xbias   pb rdy rail 0                   bias
 
 * ---------------------------------------------------------------------------
 * Stimulus through 1 kOhm
@@ -34,9 +34,9 @@ rrdy    low     rdy_low 1k
 * One-shot under test, and a copy whose RDY is held low
 * ---------------------------------------------------------------------------
 * NON drives the dead-time gate and the ladder START, about 20 fF.
-xdut    clk en rst_n trim0 trim1 trim2 ib1 rdy non rail 0           oneshot_n
+xdut    clk en rst_n trim0 trim1 trim2 pb rdy non rail 0            oneshot_n
 cnon    non     0       20f
-xoff    clk en rst_n trim0 trim1 trim2 ib2 rdy_low non_off rail 0   oneshot_n
+xoff    clk en rst_n trim0 trim1 trim2 pb rdy_low non_off rail 0    oneshot_n
 coff    non_off 0       20f
 
 * Nets of a few femtofarads hold about a femtocoulomb, so the charge

@@ -12,7 +12,7 @@
 * so the transient fallback dropped the .ic. The ramp runs while the clock is
 * low, and the first pulse fires on a flat rail.
 vdd     rail    0       pwl(0 0.25 55u 0.25 65u {vdd})
-xbias   ib1 ib2 rdy rail 0              bias
+xbias   pb rdy rail 0                  bias
 
 * ---------------------------------------------------------------------------
 * Clock, 20 kHz, high at the start, buffered on the ramped rail
@@ -34,7 +34,7 @@ rtrim2  rail    trim2   1k
 * ---------------------------------------------------------------------------
 * The ramp starts full, as after a pulse, so the one-shot must see the clock
 * low before it can fire again. The reference starts off.
-xdut    clk en rst_n trim0 trim1 trim2 ib1 rdy non rail 0   oneshot_n
+xdut    clk en rst_n trim0 trim1 trim2 pb rdy non rail 0    oneshot_n
 cnon    non     0       20f
 
 * ---------------------------------------------------------------------------
@@ -45,7 +45,7 @@ rcode1  code1   0       1k
 rcode2  code2   0       1k
 rcode3  code3   0       1k
 rcode4  rail    code4   1k
-xladder non code0 code1 code2 code3 code4 ib2 rdy pon rail 0   ladder_p
+xladder non code0 code1 code2 code3 code4 pb rdy pon rail 0    ladder_p
 cpon    pon     0       10f
 
 .ic v(xdut.t)=0.25

@@ -7,10 +7,9 @@
 * Ramped reference
 * ---------------------------------------------------------------------------
 vramp   ramp    0       pwl(0 0 10u {vdd})
-xramp   ib1r ib2r rdyr ramp 0               bias
+xramp   pbr rdyr ramp 0                     bias
 vmeas   ramp    loadr   0
-xloadr  ib1r ib1r loadr loadr               sg13_lv_pmos w=0.3u l=4u ng=1 m=1
-xloadr2 ib2r ib2r ramp ramp                 sg13_lv_pmos w=0.3u l=4u ng=1 m=1
+xloadr  0 pbr loadr loadr                   sg13_lv_pmos w=1.65u l=20u ng=1 m=1
 
 * ---------------------------------------------------------------------------
 * Forced reference
@@ -18,10 +17,9 @@ xloadr2 ib2r ib2r ramp ramp                 sg13_lv_pmos w=0.3u l=4u ng=1 m=1
 * The rail is up from the start and the core nodes begin at their operating
 * values, so this copy runs whether or not its start-up device works.
 vfixed  fixed   0       {vdd}
-xforced ib1f ib2f rdyf fixed 0              bias
+xforced pbf rdyf fixed 0                    bias
 vmeasf  fixed   loadf   0
-xloadf  ib1f ib1f loadf loadf               sg13_lv_pmos w=0.3u l=4u ng=1 m=1
-xloadf2 ib2f ib2f fixed fixed               sg13_lv_pmos w=0.3u l=4u ng=1 m=1
+xloadf  0 pbf loadf loadf                   sg13_lv_pmos w=1.65u l=20u ng=1 m=1
 .ic v(xforced.y)={vdd-0.38} v(xforced.x)=0.55 v(xforced.vr)=0.32 v(xforced.s)={vdd}
 
 * Nets of a few femtofarads hold about a femtocoulomb, so the charge

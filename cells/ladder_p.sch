@@ -8,9 +8,8 @@ T {----------------------------------------------------------------
 ladder_p.sch   pFET on-time ladder
 ----------------------------------------------------------------} -560 -340 0 0 0.35 0.35 {}
 T {Charge source and ramp} -160 -140 0 0 0.3 0.3 {}
-T {20 nA diode, as the one-shot} 75 52 0 0 0.18 0.18 {}
 T {1 pF on the gate line, against the START kick} 215 215 0 0 0.18 0.18 {}
-T {x25 of MPB, 0.5 uA, as the one-shot} 395 52 0 0 0.18 0.18 {}
+T {x25 of the shared bias diode, 0.5 uA} 395 52 0 0 0.18 0.18 {}
 T {empties the ramp} 615 212 0 0 0.18 0.18 {}
 T {ramp full until RDY, minimum} 855 52 0 0 0.18 0.18 {}
 T {Trip} 1000 -140 0 0 0.3 0.3 {}
@@ -45,7 +44,7 @@ T {minimum logic} 4055 292 0 0 0.18 0.18 {}
 T {Code capacitors} -160 360 0 0 0.3 0.3 {}
 T {Each fine unit is a cap_cmim of 1.285u square, one fine step.} -160 400 0 0 0.18 0.18 {}
 T {Switch fingers and plate loads scale with the bank, so an off bank is a gain error, not a step error.} -160 420 0 0 0.18 0.18 {}
-T {base, sets code 0} 495 535 0 0 0.18 0.18 {}
+T {base, puts code 0 at the 100 mV point} 495 535 0 0 0.18 0.18 {}
 T {bank 0, 1 unit} 630 430 0 0 0.18 0.18 {}
 T {2 fingers, in step with the bank} 580 638 0 0 0.18 0.18 {}
 T {bank 1, 2 units} 790 430 0 0 0.18 0.18 {}
@@ -76,14 +75,12 @@ C {ipin.sym} -560 60 0 0 {name=p3 lab=CODE1}
 C {ipin.sym} -560 100 0 0 {name=p4 lab=CODE2}
 C {ipin.sym} -560 140 0 0 {name=p5 lab=CODE3}
 C {ipin.sym} -560 180 0 0 {name=p6 lab=CODE4}
-C {ipin.sym} -560 220 0 0 {name=p7 lab=IBIAS}
+C {ipin.sym} -560 220 0 0 {name=p7 lab=PB}
 C {ipin.sym} -560 260 0 0 {name=p8 lab=RDY}
 C {opin.sym} -560 300 0 0 {name=p9 lab=PON}
 C {iopin.sym} -560 340 0 0 {name=p10 lab=VDDC}
 C {iopin.sym} -560 380 0 0 {name=p11 lab=VSS}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 60 0 0 {name=MPB l=4u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 20 30 0 1 {name=l1 sig_type=std_logic lab=VDDC}
-C {lab_pin.sym} -100 140 0 0 {name=l2 sig_type=std_logic lab=IBIAS}
+C {lab_pin.sym} -100 140 0 0 {name=l2 sig_type=std_logic lab=PB}
 C {sg13g2_pr/cap_cmim.sym} 200 170 0 0 {name=CG model=cap_cmim w=25.8u l=25.8u m=1 spiceprefix=X}
 C {lab_pin.sym} 200 200 0 1 {name=l3 sig_type=std_logic lab=VDDC}
 C {sg13g2_pr/sg13_lv_pmos.sym} 320 60 0 0 {name=MPC l=4u w=7.5u ng=5 m=1 model=sg13_lv_pmos spiceprefix=X}
@@ -182,7 +179,7 @@ C {lab_pin.sym} 4000 330 0 1 {name=l61 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 4180 240 0 1 {name=l62 sig_type=std_logic lab=HI}
 C {capa.sym} 4100 300 0 0 {name=CW6 m=1 value=0.5f footprint=1206 device="ceramic capacitor"}
 C {lab_pin.sym} 4100 330 0 1 {name=l63 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/cap_cmim.sym} 480 490 0 0 {name=CB model=cap_cmim w=3.62u l=3.62u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 480 490 0 0 {name=CB model=cap_cmim w=4.51u l=4.51u m=1 spiceprefix=X}
 C {lab_pin.sym} 480 520 0 1 {name=l64 sig_type=std_logic lab=VSS}
 C {sg13g2_pr/cap_cmim.sym} 640 490 0 0 {name=C0 model=cap_cmim w=1.285u l=1.285u m=1 spiceprefix=X}
 C {sg13g2_pr/sg13_lv_nmos.sym} 620 590 0 0 {name=MNS0 l=0.13u w=0.3u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
@@ -240,7 +237,7 @@ C {lab_pin.sym} 1760 1520 0 1 {name=l77 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 1720 1490 0 0 {name=l78 sig_type=std_logic lab=CODE4}
 C {capa.sym} 1820 1470 0 0 {name=CW11 m=1 value=1.6f footprint=1206 device="ceramic capacitor"}
 C {lab_pin.sym} 1820 1500 0 1 {name=l79 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/cap_cmim.sym} 480 1690 0 0 {name=CJ model=cap_cmim w=5.17u l=5.17u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 480 1690 0 0 {name=CJ model=cap_cmim w=4.41u l=4.41u m=1 spiceprefix=X}
 C {capa.sym} 560 1770 0 0 {name=CW12 m=1 value=0.5f footprint=1206 device="ceramic capacitor"}
 C {lab_pin.sym} 560 1800 0 1 {name=l80 sig_type=std_logic lab=VSS}
 C {sg13g2_pr/sg13_lv_nmos.sym} 700 1790 0 0 {name=MNJ0 l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
@@ -279,16 +276,12 @@ C {lab_pin.sym} 2360 1890 0 0 {name=l100 sig_type=std_logic lab=CODE1}
 C {lab_wire.sym} 340 300 0 0 {name=l101 sig_type=std_logic lab=RAMP}
 C {capa.sym} 280 1770 0 0 {name=CW15 m=1 value=2f footprint=1206 device="ceramic capacitor"}
 C {lab_pin.sym} 280 1800 0 1 {name=l102 sig_type=std_logic lab=VSS}
-N 20 30 20 60 {lab=VDDC}
-N 20 90 20 140 {lab=IBIAS}
-N -60 60 -60 140 {lab=IBIAS}
-N -60 60 -20 60 {lab=IBIAS}
-N -100 140 -60 140 {lab=IBIAS}
-N -60 140 20 140 {lab=IBIAS}
-N 20 140 200 140 {lab=IBIAS}
+N -100 140 -60 140 {lab=PB}
+N -60 140 20 140 {lab=PB}
+N 20 140 200 140 {lab=PB}
 N 340 30 340 60 {lab=VDDC}
-N 200 140 300 140 {lab=IBIAS}
-N 300 60 300 140 {lab=IBIAS}
+N 200 140 300 140 {lab=PB}
+N 300 60 300 140 {lab=PB}
 N 560 220 560 250 {lab=VSS}
 N 800 30 800 60 {lab=VDDC}
 N 340 90 340 140 {lab=RAMP}

@@ -9,7 +9,7 @@ B 5 -152.5 -22.5 -147.5 -17.5 {name=CODE1 dir=in}
 B 5 -152.5 -2.5 -147.5 2.5 {name=CODE2 dir=in}
 B 5 -152.5 17.5 -147.5 22.5 {name=CODE3 dir=in}
 B 5 -152.5 37.5 -147.5 42.5 {name=CODE4 dir=in}
-B 5 147.5 -62.5 152.5 -57.5 {name=IBIAS dir=in}
+B 5 147.5 -62.5 152.5 -57.5 {name=PB dir=in}
 B 5 -152.5 57.5 -147.5 62.5 {name=RDY dir=in}
 B 5 147.5 -42.5 152.5 -37.5 {name=PON dir=out}
 B 5 147.5 -22.5 152.5 -17.5 {name=VDDC dir=inout}
@@ -30,7 +30,7 @@ T {CODE3} -125 16 0 0 0.2 0.2 {}
 L 4 -150 40 -130 40 {}
 T {CODE4} -125 36 0 0 0.2 0.2 {}
 L 7 130 -60 150 -60 {}
-T {IBIAS} 125 -64 0 1 0.2 0.2 {}
+T {PB} 125 -64 0 1 0.2 0.2 {}
 L 4 -150 60 -130 60 {}
 T {RDY} -125 56 0 0 0.2 0.2 {}
 L 4 130 -40 150 -40 {}

@@ -9,9 +9,9 @@
 * Bias and timing
 * ---------------------------------------------------------------------------
 
-Xbias    IB1 IB2 RDY VDDC VSS bias
-Xoneshot CLK EN RST_N TRIM0 TRIM1 TRIM2 IB1 RDY NON VDDC VSS oneshot_n
-Xladder  NON CODE0 CODE1 CODE2 CODE3 CODE4 IB2 RDY PON VDDC VSS ladder_p
+Xbias    PB RDY VDDC VSS bias
+Xoneshot CLK EN RST_N TRIM0 TRIM1 TRIM2 PB RDY NON VDDC VSS oneshot_n
+Xladder  NON CODE0 CODE1 CODE2 CODE3 CODE4 PB RDY PON VDDC VSS ladder_p
 Xdead    NON PON GN GP NDRV PDRV STROBE VDDC VSS deadtime
 
 * ---------------------------------------------------------------------------
@@ -78,8 +78,7 @@ Cw_pdrv   PDRV   VSS 5f
 Cw_non    NON    VSS 10f
 Cw_pon    PON    VSS 5f
 Cw_strobe STROBE VSS 5f
-Cw_ib1    IB1    VSS 10f
-Cw_ib2    IB2    VSS 10f
+Cw_pb     PB     VSS 20f
 Cw_rdy    RDY    VSS 5f
 Cw_early  EARLY  VSS 5f
 Cw_done   DONE   VSS 5f
