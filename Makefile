@@ -7,15 +7,19 @@ export PDK := ihp-sg13g2
 PYTHON   ?= python3
 CONFIG   := signoff/kaiboost.toml
 XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
+MAGICRC  := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 STDCELL  := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell
 LIBERTY  := $(STDCELL)/lib/sg13g2_stdcell_typ_1p20V_25C.lib
 
 CELLS    := $(basename $(notdir $(wildcard cells/*.sch)))
 NETLISTS := $(addprefix build/xschem/,$(addsuffix .spice,$(CELLS)))
 
-.PHONY: all setup netlist logic clean test boost
+LAYOUTS  := $(patsubst layout/%.tcl,build/layout/%.gds,$(wildcard layout/*.tcl))
+DRAWN    := $(basename $(notdir $(wildcard layout/*.tcl)))
 
-all: netlist logic
+.PHONY: all setup netlist logic layout clean test boost
+
+all: netlist logic layout
 
 # ---------------------------------------------------------------------------
 # Python packages that the tools import
@@ -38,6 +42,21 @@ build/xschem/%.spice: cells/%.sch cells/%.sym
 	xschem -n -s -q -x --rcfile $(XSCHEMRC) \
 	  --tcl 'set undo_type memory; set top_is_subckt 1' -o $(CURDIR)/$(@D) $<
 	@grep -q '^\.subckt $*' $@ || { echo "no subcircuit in $@"; rm -f $@; exit 1; }
+
+# ---------------------------------------------------------------------------
+# Layouts of the drawn blocks
+# ---------------------------------------------------------------------------
+
+layout: $(LAYOUTS)
+
+# Magic runs from the project root, where each script writes its own GDS.
+# It exits 0 after a script error, so the log is read and the GDS checked.
+build/layout/%.gds: layout/%.tcl
+	@mkdir -p $(@D)
+	@rm -f $@
+	magic -dnull -noconsole -rcfile $(MAGICRC) $< < /dev/null > $(@D)/$*.log 2>&1
+	@! grep -q '^Error' $(@D)/$*.log || { cat $(@D)/$*.log; rm -f $@; exit 1; }
+	@test -s $@ || { echo "no GDS from $<"; exit 1; }
 
 # ---------------------------------------------------------------------------
 # Calibration logic in kit cells
@@ -67,8 +86,9 @@ boost: setup netlist logic
 # Tests and sign-off
 # ---------------------------------------------------------------------------
 
-test: setup netlist logic
+test: setup netlist logic layout
 	$(PYTHON) -m pytest -q tests
+	for cell in $(DRAWN); do signoff run signoff/$$cell.toml || exit 1; done
 	signoff run $(CONFIG)
 
 # ---------------------------------------------------------------------------

@@ -245,6 +245,17 @@ figures. rshunt at 1e12 and method trap each ran that sample through but
 stopped other samples, and reltol 1e-3 ran it through as well. The short logic run now tries those
 settings in turn until one finishes (tests/test_boost.py).
 
+2.18 trtol 7 on the latch-free one-shot
+--------------------------------------
+
+With the one-shot of 2.16, 40-cycle runs at 200 mV were started once more
+with ``set xtrtol=7`` (signoff sim boost at each corner, outside CI). Each
+lost the time step in its first three cycles at the nFET turn-off, typical
+and fast_hot at 71.35 us and slow_cold at 21.29 us, and each stop named
+the pnpMPA. The runs keep trtol 1, under which the same decks ran through
+at 19.7, 21.8 and 17.2 CPU s a cycle (typical, slow_cold, fast_hot) on a
+machine shared with other runs.
+
 3. Timing blocks
 ================
 
@@ -323,6 +334,52 @@ With 0.5 us between ladder pulses, four pulses at code 16 read 146.2 to
 by about 8 mV each time START empties the ramp. The 1 pF on the gate line
 and slots of 16 us in the ladder bench fixed it. The converter rests
 48 us between pulses.
+
+3.9 Ratio spread from two reference diodes
+-----------------------------------------
+
+The one-shot and the ladder each mirrored their charge current from a
+0.3 by 4 um pFET diode fed by its own 0.3 by 8 um nFET sink. At 20 nA
+these small devices run in weak inversion and set tauP / tauN, which
+spread from 0.086 to 0.111 at code 16 over six seeds, and in one
+whole-converter mismatch sample the zero-current code lay below code 1
+(residual 23.8%). The bias cell now holds one pFET diode of 1.65 by 20 um
+whose gate line PB feeds both charge sources, so only the two 7.5 by 4 um
+sources are left to mismatch. Over 10 samples of the ladder bench at
+typical, ratio_code16 spreads from 0.0821 to 0.0859.
+
+3.10 tauN spread over mismatch
+------------------------------
+
+With the shared diode, tauN at the middle trim code still spreads from
+1130 to 1894 ns over the 10 ladder samples, and the bias bench's charge
+current has 14% sigma over 10 samples (typical). In whole-converter sample
+5 (16 cycles, 200 mV, typical) tauN is long, the input sits below its
+maximum power point, the zero-current ratio falls under code 1 and the
+code stays at 1 with 13.8% residual, while the other samples stay at 1.9
+to 2.9%. The spread comes from the bias core and its mirrors, all small
+devices in weak inversion.
+
+3.11 Lost step at the bias mirror node
+--------------------------------------
+
+A first shared diode of 1.5 by 20 um ran nine of ten ladder samples, and
+sample 6 lost the time step at 26.5 us at node Z of the bias cell. The
+diode widened to 1.65 um, which restores tauN (1355.1 ns at the middle
+trim code, oneshot bench, typical), ran all ten. The cause was not found.
+
+3.12 Code 0 under the 100 mV point
+----------------------------------
+
+At 100 mV the zero-current ratio lay between code 0 (tauP / tauN 0.031
+in the ladder bench) and code 1 (0.060), so the code dithered between them
+with 28 to 76% residual. The base capacitor CB grew from 3.62 to 4.51 um
+square and the jump capacitor CJ shrank from 5.17 to 4.41 um, which puts
+code 0 at 0.0386 and leaves codes 1 to 31 in place (ladder bench,
+typical). A 24-cycle run at 100 mV, typical, then stored 3.63 uW at 72.8%
+efficiency against 68.1% before, but the code still dithers between 0 and
+1 with 41.4% residual, because the zero-current point lies inside the
+jump from code 0 to code 1.
 
 4. Comparator and dead time
 ===========================

@@ -1,6 +1,6 @@
 * pfet driver edge bench
 * ---------------------------------------------------------------------------
-* edges.sp   GP edges of the drawn driver into the drawn switch
+* driver_p_edges.sp   GP edges of the drawn driver into the drawn switch
 * ---------------------------------------------------------------------------
 
 * A small kit inverter behind 1 kohm with 1 ns edges feeds IN, as the

@@ -1,6 +1,6 @@
 * pfet on-resistance bench
 * ---------------------------------------------------------------------------
-* on_resistance.sp   drawn pFET switch, LX to VOUT at 13.5 mA
+* power_pfet_on_resistance.sp   drawn pFET switch, LX to VOUT at 13.5 mA
 * ---------------------------------------------------------------------------
 
 * The inductor peak at 200 mV open circuit is forced into LX with the gate
