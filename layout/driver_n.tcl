@@ -9,20 +9,21 @@
 # Stages, um
 # ---------------------------------------------------------------------------
 
-#            fingers  width  length   fingers  width  length
-#            nFET                     pFET
+# Widths are per finger.
+#     nFET                   pFET
+#     fingers width length   fingers width length
 set stages {
-    {1  1.0  0.13   1  2.0   0.13}
-    {1  3.0  0.13   1  6.0   0.13}
-    {2  5.0  0.13   4  5.0   0.13}
-    {4  7.0  0.13   8  8.75  0.15}
+    {1       1.0   0.13     1       2.0   0.13}
+    {1       3.0   0.13     1       6.0   0.13}
+    {2       5.0   0.13     4       5.0   0.13}
+    {4       7.0   0.13     8       8.75  0.15}
 }
 
-set n_top     8.4
-set p_bottom  [expr {$n_top + 2.0}]
-set p_top     [expr {$p_bottom + 8.75}]
-set rail_y    [expr {$p_top + 0.3}]
-set cell_top  [expr {$rail_y + 1.3}]
+set n_top    8.4
+set p_bottom [expr {$n_top + 2.0}]
+set p_top    [expr {$p_bottom + 8.75}]
+set rail_y   [expr {$p_top + 0.3}]
+set cell_top [expr {$rail_y + 1.3}]
 
 # ---------------------------------------------------------------------------
 # Helpers

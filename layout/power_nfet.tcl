@@ -9,19 +9,20 @@
 # Dimensions, um
 # ---------------------------------------------------------------------------
 
-set fingers      54
-set width        5.0
-set length       0.13
-set pitch        0.51
-set columns      4
-set rows         4
-set cell_width   28.5
-set cell_height  7.4
-set active_y     1.4
-set stripe_count 6
-set stripe_width 4.25
-set bus_width    12.0
-set bus_gap      1.0
+# A 0.16 um contact 0.11 um from each gate sets the 0.51 um finger pitch.
+set fingers        54
+set width          5.0
+set length         0.13
+set pitch          0.51
+set columns        4
+set rows           4
+set cell_width     28.5
+set cell_height    7.4
+set active_y       1.4
+set stripe_count   6
+set stripe_width   4.25
+set bus_width      12.0
+set bus_gap        1.0
 set gate_bus_width 2.0
 set gate_bus_gap   1.0
 
@@ -54,11 +55,13 @@ set middle_y [expr {$active_y + $width / 2.0}]
 set first_x  0.4
 set last_x   [expr {$first_x + $fingers * $pitch}]
 
+# Substrate tie and VSS bus
 rect psd  0.2 0.1 [expr {$cell_width - 0.2}] 0.5
 rect psc  0.35 0.22 [expr {$cell_width - 0.35}] 0.38
 rect m1   0 0 $cell_width 1.2
 rect via1 0.3 0.65 [expr {$cell_width - 0.3}] 0.95
 
+# Fingers and gate bar
 rect ndiff [expr {$first_x - 0.15}] $active_y [expr {$last_x + 0.15}] $top_y
 
 for {set finger 0} {$finger < $fingers} {incr finger} {
@@ -69,6 +72,7 @@ rect poly [expr {$first_x + 0.19}] [expr {$top_y + 0.25}] [expr {$last_x - 0.19}
 rect pc   [expr {$first_x + 0.26}] [expr {$top_y + 0.32}] [expr {$last_x - 0.26}] [expr {$top_y + 0.48}]
 rect m1   0 [expr {$top_y + 0.2}] $cell_width [expr {$top_y + 0.7}]
 
+# Source and drain stripes
 for {set column 0} {$column <= $fingers} {incr column} {
     set x [expr {$first_x + $column * $pitch}]
     rect ndc [expr {$x - 0.08}] [expr {$active_y + 0.07}] [expr {$x + 0.08}] [expr {$top_y - 0.07}]
