@@ -16,10 +16,11 @@ NETLISTS := $(addprefix build/xschem/,$(addsuffix .spice,$(CELLS)))
 
 LAYOUTS  := $(patsubst layout/%.tcl,build/layout/%.gds,$(wildcard layout/*.tcl))
 DRAWN    := $(basename $(notdir $(wildcard layout/*.tcl)))
+MERGED   := $(addprefix build/merged/,$(addsuffix .spice,$(DRAWN)))
 
-.PHONY: all setup netlist logic layout clean test boost
+.PHONY: all setup netlist logic layout merged clean test boost
 
-all: netlist logic layout
+all: netlist logic layout merged
 
 # ---------------------------------------------------------------------------
 # Python packages that the tools import
@@ -59,6 +60,22 @@ build/layout/%.gds: layout/%.tcl
 	@test -s $@ || { echo "no GDS from $<"; exit 1; }
 
 # ---------------------------------------------------------------------------
+# Merged extractions of the drawn blocks, simulated in the converter runs
+# ---------------------------------------------------------------------------
+
+merged: $(MERGED)
+
+# A switch is extracted through its driver's configuration, which gives it
+# no wire resistance, since resistors would split its fingers apart.
+EXTRACT_power_nfet := signoff/driver_n.toml
+EXTRACT_power_pfet := signoff/driver_p.toml
+
+build/merged/%.spice: build/layout/%.gds build/xschem/%.spice kaiboost/extracted.py
+	@mkdir -p $(@D)
+	signoff extract $(or $(EXTRACT_$*),signoff/$*.toml) $*
+	$(PYTHON) -m kaiboost.extracted build/extracted/$*.spice build/xschem/$*.spice $@
+
+# ---------------------------------------------------------------------------
 # Calibration logic in kit cells
 # ---------------------------------------------------------------------------
 
@@ -79,14 +96,14 @@ build/logic/kaiboost_cal.spice: build/logic/kaiboost_cal.json kaiboost/netlist.p
 # Converter at 200 mV, typical
 # ---------------------------------------------------------------------------
 
-boost: setup netlist logic
+boost: setup netlist logic layout merged
 	signoff sim $(CONFIG) boost --corner typical --samples 0 --at voc=0.2 --at cycles=40
 
 # ---------------------------------------------------------------------------
 # Tests and sign-off
 # ---------------------------------------------------------------------------
 
-test: setup netlist logic layout
+test: setup netlist logic layout merged
 	$(PYTHON) -m pytest -q tests
 	for cell in $(DRAWN); do signoff run signoff/$$cell.toml || exit 1; done
 	signoff run $(CONFIG)
@@ -98,7 +115,7 @@ test: setup netlist logic layout
 BLOCK_BENCHES := switches drivers oneshot ladder bias bias_loop powerup comparator deadtime startup commutation
 
 .PHONY: $(addprefix bench-,$(BLOCK_BENCHES))
-$(addprefix bench-,$(BLOCK_BENCHES)): bench-%: netlist
+$(addprefix bench-,$(BLOCK_BENCHES)): bench-%: netlist layout merged
 	signoff sim $(CONFIG) $* --corner typical
 
 # ---------------------------------------------------------------------------

@@ -20,14 +20,22 @@ Xdead    NON PON GN GP NDRV PDRV STROBE VDDC VSS deadtime
 
 Xdrvn NDRV GN VDDC VSS driver_n
 Xdrvp PDRV GP VDDC VSS driver_p
-Xswn  LX GN VSS power_nfet
-Xswp  LX GP VOUT power_pfet
+Xswn  swn_lx GN swn_vss power_nfet
+Xswp  swp_lx GP swp_vout power_pfet
+
+* Finger, via and bus metal of the drawn switches at typical sheet and via
+* resistance (python3 -m kaiboost.metal for the nFET, and the SG13G2
+* Process Specification, Sections 2.13 and 2.14, for the pFET).
+Rswn_lx   LX       swn_lx   28m
+Rswn_vss  swn_vss  VSS      24m
+Rswp_lx   LX       swp_lx   68m
+Rswp_vout swp_vout VOUT     67m
 
 * The pFET drain in its n-well is the emitter of the vertical PNP, whose
 * collector is the substrate. The MOS model alone would send all of the
 * drain-well diode current to VOUT. Area and perimeter are those of the
-* 176 shared drain stripes of power_pfet (5 um by 0.34 um each).
-Xpnp VSS VOUT LX pnpMPA a=300p p=1880u
+* 176 drain stripes of the drawn power_pfet (5 um by 0.38 um each).
+Xpnp VSS swp_vout swp_lx pnpMPA a=334p p=1894u
 
 * ---------------------------------------------------------------------------
 * Damped supply decoupling
@@ -70,9 +78,9 @@ Xcmp LX VOUT STROBE NON EARLY DONE VDDC VSS comparator
 * Estimated wire loads
 * ---------------------------------------------------------------------------
 
-Cw_lx     LX     VSS 400f
-Cw_gn     GN     VSS 150f
-Cw_gp     GP     VSS 80f
+* The drawn switches carry their own metal, so LX keeps only the wire
+* between them, the comparator and the pad.
+Cw_lx     LX     VSS 100f
 Cw_ndrv   NDRV   VSS 5f
 Cw_pdrv   PDRV   VSS 5f
 Cw_non    NON    VSS 10f

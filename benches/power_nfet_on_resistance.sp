@@ -1,6 +1,6 @@
 * nFET switch on-resistance bench
 * ---------------------------------------------------------------------------
-* on_resistance.sp   LX to VSS of power_nfet at the 200 mV peak current
+* power_nfet_on_resistance.sp   LX to VSS of power_nfet at the 200 mV peak current
 * ---------------------------------------------------------------------------
 
 * The gate sits at the corner's rail through 20 ohm, about the last

@@ -1,6 +1,6 @@
 * nFET gate driver edge bench
 * ---------------------------------------------------------------------------
-* edges.sp   10 to 90 percent edges at GN into the power_nfet gate
+* driver_n_edges.sp   10 to 90 percent edges at GN into the power_nfet gate
 * ---------------------------------------------------------------------------
 
 * driver_n is fed by a small kit inverter behind 1 kohm and 1 ns edges,
