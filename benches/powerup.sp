@@ -78,8 +78,10 @@ meas tran nonfall  when non_over=0 fall=1
 meas tran nonearly max v(non) from=0 to=$&rdyup
 meas tran ponearly max v(pon) from=0 to=$&rdyup
 meas tran ponstray max v(pon) from=$&rdyup to=$&nonrise
-meas tran ponrise  when pon_over=0 rise=1 from=$&nonfall
-meas tran ponfall  when pon_over=0 fall=1 from=$&nonfall
+* PON can cross half the rail a few picoseconds before NON does at the
+* fast corners, so its pulse is sought from the start of the nFET pulse.
+meas tran ponrise  when pon_over=0 rise=1 from=$&nonrise
+meas tran ponfall  when pon_over=0 fall=1 from=$&nonrise
 
 * Rising clock edges that find RDY low
 let points = length(clk_over)
@@ -104,7 +106,8 @@ let first_pon_ns         = (ponfall - ponrise)*1e9
 let pon_after_non_ns     = (ponrise - nonfall)*1e9
 print rdy_us clock_rises_before_rdy non_before_rdy_v pon_before_rdy_v
 print pon_before_pulse_v pon_stray_ns
-print first_pulse_periods first_pulse_ns first_pon_ns pon_after_non_ns
+print first_pulse_periods first_pulse_ns
+print first_pon_ns pon_after_non_ns
 .endc
 
 .end

@@ -256,6 +256,30 @@ the pnpMPA. The runs keep trtol 1, under which the same decks ran through
 at 19.7, 21.8 and 17.2 CPU s a cycle (typical, slow_cold, fast_hot) on a
 machine shared with other runs.
 
+2.19 Cost of a cycle with the drawn switches
+--------------------------------------------
+
+With the merged extractions of the drawn switches and drivers, a 16-cycle
+run at 200 mV, typical, cost 20.2 CPU s a cycle (signoff sim boost,
+outside CI). A time grid of 20 ns in place of 10 ns around the rising
+edge and the nFET turn-off took 4.8% of the time points and 2.6% of the
+CPU time away (19.4 s a cycle) and was not kept. The logic's five input
+nets crossed into Icarus through kit buffers, 20 transistors that only
+present a pin's load. They are now 3 fF capacitors with the bridges on the
+nets themselves, and the same run cost 18.5 s a cycle with the same
+figures (efficiency 88.91% against 88.91%, residual 1.75% against 1.76%).
+
+2.20 PON pulse missed at ff, 1.32 V, 0 C
+----------------------------------------
+
+At the crossed corner ff_high_cold the power-up bench printed no
+first_pulse_periods, because PON crossed half the rail a few picoseconds
+before NON did, and the bench looked for PON's rise only after NON's fall.
+One failed figure voided the whole print line. PON is now sought from the
+start of the nFET pulse and the figures are printed on two lines. The
+first pulse comes 0.75 period after RDY there (signoff sim
+signoff/crossings.toml powerup --corner ff_high_cold).
+
 3. Timing blocks
 ================
 

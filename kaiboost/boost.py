@@ -166,16 +166,17 @@ Rrst    rst_s  rst_n 1k
 XDUT lx vout vddc vss clk en rst_n {trims}
 + code0 code1 code2 code3 code4 early done kaiboost
 
-* calibration logic in Icarus, crossing through kit buffers
-Xbuf_clk   clk_b   clk   vddc vss sg13g2_buf_1
-Xbuf_rst   rst_b   rst_n vddc vss sg13g2_buf_1
-Xbuf_en    en_b    en    vddc vss sg13g2_buf_1
-Xbuf_early early_b early vddc vss sg13g2_buf_1
-Xbuf_done  done_b  done  vddc vss sg13g2_buf_1
+* calibration logic in Icarus, loading its inputs with a kit buffer's pin
+* capacitance and driving its outputs through kit buffers
+Cin_clk    clk   vss 3f
+Cin_rst    rst_n vss 3f
+Cin_en     en    vss 3f
+Cin_early  early vss 3f
+Cin_done   done  vss 3f
 Vcal    cal_a  0     {vdd if run.calibrate else 0}
 Vcode   cin_a  0     0
 Vcode1  cin_b  0     {vdd}
-Aadc [clk_b rst_b en_b cal_a early_b done_b {" ".join("cin_b" if bit else "cin_a" for bit in reversed(_bits(run.code, 5)))}]
+Aadc [clk rst_n en cal_a early done {" ".join("cin_b" if bit else "cin_a" for bit in reversed(_bits(run.code, 5)))}]
 + [d_clk d_rst d_en d_cal d_early d_done d_ci4 d_ci3 d_ci2 d_ci1 d_ci0] to_logic
 .model to_logic adc_bridge in_low={vdd / 2} in_high={vdd / 2} rise_delay=2n fall_delay=2n
 Acal [d_clk d_rst d_en d_cal d_early d_done d_ci4 d_ci3 d_ci2 d_ci1 d_ci0]
