@@ -19,17 +19,17 @@ crdy    rdy     0       5f
 * The loop has no port, so it is opened in this copy of cells/bias.sch, held to
 * the cell by the copy_error figures. A break port on M2's gate would retire it.
 .subckt bias_open PB RDY VDDC VSS X G
-XM1 X VR VSS VSS sg13_lv_nmos w=0.15u l=0.13u ng=1 m=1
-XR1 VR VSS VSS rhigh w=0.5e-6 l=107.6e-6 m=1 b=49
-XM2 Y G VR VSS sg13_lv_nmos w=0.3u l=1u ng=1 m=1
-XMP2 Y Y VDDC VDDC sg13_lv_pmos w=0.3u l=4u ng=1 m=1
-XMP1 X Y VDDC VDDC sg13_lv_pmos w=0.3u l=4u ng=1 m=1
+XMP2 Y Y VDDC VDDC sg13_lv_pmos w=0.6u l=8u ng=1 m=1
+XMP1 X Y VDDC VDDC sg13_lv_pmos w=0.6u l=8u ng=1 m=1
+XM2 Y G VR VSS sg13_lv_nmos w=1u l=8u ng=1 m=1
+XM1 X VR VSS VSS sg13_lv_nmos w=0.15u l=15u ng=1 m=1
+XR1 VR VSS VSS rhigh w=0.5e-6 l=107.6e-6 m=1 b=34
 XCX X VSS cap_cmim w=20e-6 l=20e-6 m=1
 XCY Y VDDC cap_cmim w=5e-6 l=5e-6 m=1
-XMP3 Z Y VDDC VDDC sg13_lv_pmos w=0.3u l=4u ng=1 m=1
-XMZ Z Z VSS VSS sg13_lv_nmos w=0.3u l=8u ng=1 m=1
-XMO1 PB Z VSS VSS sg13_lv_nmos w=0.3u l=8u ng=1 m=1
 XMPD PB PB VDDC VDDC sg13_lv_pmos w=1.65u l=20u ng=1 m=1
+XM3 PB X VR2 VSS sg13_lv_nmos w=1u l=8u ng=1 m=1
+XR2 VR2 VSS VSS rhigh w=0.5e-6 l=107.6e-6 m=1 b=34
+XMstartR2 VR2 SB VSS VSS sg13_lv_nmos w=0.15u l=0.13u ng=1 m=1
 XMP4 S Y VDDC VDDC sg13_lv_pmos w=0.15u l=16u ng=1 m=1
 XCS S VSS cap_cmim w=11.5e-6 l=11.5e-6 m=1
 XMLEAK S VSS VSS VSS sg13_lv_nmos w=0.15u l=1u ng=1 m=1
@@ -43,7 +43,7 @@ XMNI2 RDY SB VSS VSS sg13_lv_nmos w=0.15u l=0.13u ng=1 m=1
 CW1 X VSS 0.5f m=1
 CW2 VR VSS 0.5f m=1
 CW3 Y VSS 0.5f m=1
-CW4 Z VSS 0.5f m=1
+CW4 VR2 VSS 0.5f m=1
 CW5 S VSS 0.5f m=1
 CW6 SB VSS 0.5f m=1
 CW7 SF VSS 0.5f m=1
@@ -70,15 +70,16 @@ cordy   ordy    0       5f
 * ---------------------------------------------------------------------------
 * Break: closed for DC, open for AC
 * ---------------------------------------------------------------------------
-* The gate of M2 (about 4 fF) is left off X, which carries 0.6 pF of MIM.
+* The gate of M2 (about 23 fF, 9 fF of it to VR) is left off X, which carries
+* 0.6 pF of MIM.
 lbreak  x       g       1e12
 cinject inject  g       1
 vtest   inject  0       dc 0 ac 1
 
-* The started point, as the start-up bench forces it
-.nodeset v(xbias.y)={vdd-0.38} v(xbias.x)=0.55 v(xbias.vr)=0.32 v(xbias.s)={vdd}
-+        v(xclosed.y)={vdd-0.38} v(xc)=0.55 v(xclosed.vr)=0.32 v(xclosed.s)={vdd}
-+        v(xopen.y)={vdd-0.38} v(x)=0.55 v(xopen.vr)=0.32 v(xopen.s)={vdd}
+* The started point
+.nodeset v(xbias.y)={vdd-0.39} v(xbias.x)=0.48 v(xbias.vr)=0.27 v(xbias.s)={vdd}
++        v(xclosed.y)={vdd-0.39} v(xc)=0.48 v(xclosed.vr)=0.27 v(xclosed.s)={vdd}
++        v(xopen.y)={vdd-0.39} v(x)=0.48 v(xopen.vr)=0.27 v(xopen.s)={vdd}
 
 .control
 set num_threads=1

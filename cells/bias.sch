@@ -8,22 +8,32 @@ T {----------------------------------------------------------------
 bias.sch   nanoampere reference and shared pFET bias
 ----------------------------------------------------------------} -600 -400 0 0 0.35 0.35 {}
 T {Threshold-referenced core} -200 -220 0 0 0.3 0.3 {}
-T {IB = Vgs(M1) / R1, about 20 nA} -200 -190 0 0 0.18 0.18 {}
-T {long mirror pFETs, matched at 20 nA} -230 -60 0 0 0.18 0.18 {}
-T {as MP2} 245 -48 0 0 0.18 0.18 {}
-T {follower, size not critical} -250 100 0 0 0.18 0.18 {}
-T {Vgs sets the current} 245 150 0 0 0.18 0.18 {}
-T {rhigh, 50 segments of 107.6 um, 16 MOhm} -260 215 0 0 0.18 0.18 {}
-T {dominant pole at X, holds X low on a ramp} 335 102 0 0 0.18 0.18 {}
-T {keeps the pFETs off on a ramp} -300 100 0 0 0.18 0.18 {}
-T {Shared pFET bias} 380 -220 0 0 0.3 0.3 {}
-T {one diode for the one-shot and the ladder,} 380 -190 0 0 0.18 0.18 {}
-T {so only their charge sources mismatch} 380 -170 0 0 0.18 0.18 {}
-T {as MP2} 465 -48 0 0 0.18 0.18 {}
-T {long nFETs, matched in weak inversion} 300 200 0 0 0.18 0.18 {}
-T {as MZ} 645 132 0 0 0.18 0.18 {}
-T {27 times the area of a 0.3/4 diode,} 645 -60 0 0 0.18 0.18 {}
-T {sets 0.5 uA in the 7.5/4 charge sources} 645 -40 0 0 0.18 0.18 {}
+T {IB = Vgs(M1) / R1, about 22 nA} -200 -190 0 0 0.18 0.18 {}
+T {long pFETs of 4.8 um2, their mismatch} -270 -80 0 0 0.18 0.18 {}
+T {moves Vgs(M1) only through its log} -270 -60 0 0 0.18 0.18 {}
+T {as MP2} 300 -48 0 0 0.18 0.18 {}
+T {follower, 8 um2, matched to M3} -270 100 0 0 0.18 0.18 {}
+T {narrow and long, 2.25 um2,} 235 210 0 0 0.18 0.18 {}
+T {Vgs 0.27 V falls with R1} 235 225 0 0 0.18 0.18 {}
+T {over the corners} 235 240 0 0 0.18 0.18 {}
+T {rhigh, 35 segments of 107.6 um, 12.3 MOhm} -300 215 0 0 0.18 0.18 {}
+T {dominant pole at X,} 330 40 0 0 0.18 0.18 {}
+T {holds X low on a ramp} 330 60 0 0 0.18 0.18 {}
+T {keeps the pFETs off on a ramp} -330 40 0 0 0.18 0.18 {}
+T {Shared pFET bias} 400 -220 0 0 0.3 0.3 {}
+T {M3 and R2 repeat the M2 and R1} 400 -190 0 0 0.18 0.18 {}
+T {branch, so IB reaches the one diode} 400 -170 0 0 0.18 0.18 {}
+T {of the one-shot and the ladder} 400 -150 0 0 0.18 0.18 {}
+T {with no mirror in between} 400 -130 0 0 0.18 0.18 {}
+T {33 um2, sets 0.5 uA in} 580 -48 0 0 0.18 0.18 {}
+T {the 7.5/4 charge sources} 580 -28 0 0 0.18 0.18 {}
+T {as M2, 0.27 V on R2} 580 72 0 0 0.18 0.18 {}
+T {swamps their offset} 580 92 0 0 0.18 0.18 {}
+T {as R1} 450 150 0 0 0.18 0.18 {}
+T {shorts R2 in start-up,} 700 44 0 0 0.18 0.18 {}
+T {so M3 pulls PB down hard} 700 60 0 0 0.18 0.18 {}
+T {and PB settles from below,} 700 76 0 0 0.18 0.18 {}
+T {0.13 um, for low leakage} 700 92 0 0 0.18 0.18 {}
 T {Start-up and ready flag} 800 -220 0 0 0.3 0.3 {}
 T {an eighth of the core current,} 700 -160 0 0 0.18 0.18 {}
 T {so CS outlasts the charge of CX} 700 -140 0 0 0.18 0.18 {}
@@ -41,66 +51,67 @@ C {iopin.sym} -600 -180 0 0 {name=p3 lab=VDDC}
 C {iopin.sym} -600 -140 0 0 {name=p4 lab=VSS}
 C {lab_pin.sym} -220 -100 0 0 {name=l1 sig_type=std_logic lab=VDDC}
 C {lab_pin.sym} -220 260 0 0 {name=l2 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/sg13_lv_pmos.sym} -40 -40 0 0 {name=MP2 l=4u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_pmos.sym} 200 -40 0 0 {name=MP1 l=4u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 80 0 1 {name=M2 l=1u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_nmos.sym} 200 140 0 0 {name=M1 l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {sg13g2_pr/rhigh.sym} -20 170 0 0 {name=R1 w=0.5e-6 l=107.6e-6 model=rhigh body=VSS spiceprefix=X b=49 m=1}
-C {sg13g2_pr/cap_cmim.sym} 300 110 0 0 {name=CX model=cap_cmim w=20e-6 l=20e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} -40 -40 0 0 {name=MP2 l=8u w=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 200 -40 0 0 {name=MP1 l=8u w=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 80 0 1 {name=M2 l=8u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 200 140 0 0 {name=M1 l=15u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/rhigh.sym} -20 170 0 0 {name=R1 w=0.5e-6 l=107.6e-6 model=rhigh body=VSS spiceprefix=X b=34 m=1}
+C {sg13g2_pr/cap_cmim.sym} 360 110 0 0 {name=CX model=cap_cmim w=20e-6 l=20e-6 m=1 spiceprefix=X}
 C {sg13g2_pr/cap_cmim.sym} -140 50 0 0 {name=CY model=cap_cmim w=5e-6 l=5e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} -140 80 0 0 {name=l3 sig_type=std_logic lab=VDDC}
 C {lab_pin.sym} -50 80 0 0 {name=l4 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/sg13_lv_pmos.sym} 420 -40 0 0 {name=MP3 l=4u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_nmos.sym} 420 140 0 0 {name=MZ l=8u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_nmos.sym} 600 140 0 0 {name=MO1 l=8u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_pmos.sym} 600 -40 0 0 {name=MPD l=20u w=1.65u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 400 -40 0 0 {name=l5 sig_type=std_logic lab=Y}
-C {lab_pin.sym} 720 40 0 1 {name=l6 sig_type=std_logic lab=PB}
+C {sg13g2_pr/sg13_lv_pmos.sym} 480 -40 0 0 {name=MPD l=20u w=1.65u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 480 80 0 0 {name=M3 l=8u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/rhigh.sym} 500 170 0 0 {name=R2 w=0.5e-6 l=107.6e-6 model=rhigh body=VSS spiceprefix=X b=34 m=1}
+C {lab_pin.sym} 640 20 0 1 {name=l5 sig_type=std_logic lab=PB}
+C {sg13g2_pr/sg13_lv_nmos.sym} 760 170 0 1 {name=MstartR2 l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 530 80 0 1 {name=l6 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 780 170 0 1 {name=l7 sig_type=std_logic lab=SB}
 C {sg13g2_pr/sg13_lv_pmos.sym} 820 -40 0 0 {name=MP4 l=16u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {sg13g2_pr/cap_cmim.sym} 840 170 0 0 {name=CS model=cap_cmim w=11.5e-6 l=11.5e-6 m=1 spiceprefix=X}
 C {sg13g2_pr/sg13_lv_nmos.sym} 960 140 0 0 {name=MLEAK l=1u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 800 -40 0 0 {name=l7 sig_type=std_logic lab=Y}
-C {lab_pin.sym} 940 140 0 0 {name=l8 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 800 -40 0 0 {name=l8 sig_type=std_logic lab=Y}
+C {lab_pin.sym} 940 140 0 0 {name=l9 sig_type=std_logic lab=VSS}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1100 -40 0 0 {name=MPI1 l=0.5u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1100 140 0 0 {name=MNI1 l=4u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1240 -40 0 0 {name=MPF1 l=4u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1240 60 0 0 {name=MPF2 l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 1220 -40 0 0 {name=l9 sig_type=std_logic lab=Y}
-C {lab_pin.sym} 1290 60 0 1 {name=l10 sig_type=std_logic lab=VDDC}
-C {lab_pin.sym} 1260 120 0 0 {name=l11 sig_type=std_logic lab=S}
+C {lab_pin.sym} 1220 -40 0 0 {name=l10 sig_type=std_logic lab=Y}
+C {lab_pin.sym} 1290 60 0 1 {name=l11 sig_type=std_logic lab=VDDC}
+C {lab_pin.sym} 1260 120 0 0 {name=l12 sig_type=std_logic lab=S}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1400 140 0 0 {name=Mstart l=2u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1420 80 0 1 {name=l12 sig_type=std_logic lab=Y}
+C {lab_pin.sym} 1420 80 0 1 {name=l13 sig_type=std_logic lab=Y}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1540 -40 0 0 {name=MPI2 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1540 140 0 0 {name=MNI2 l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1640 50 0 1 {name=l13 sig_type=std_logic lab=RDY}
-C {lab_wire.sym} -20 20 0 0 {name=l14 sig_type=std_logic lab=Y}
-C {lab_wire.sym} 220 80 0 0 {name=l15 sig_type=std_logic lab=X}
-C {lab_wire.sym} -20 125 0 0 {name=l16 sig_type=std_logic lab=VR}
-C {lab_wire.sym} 440 60 0 0 {name=l17 sig_type=std_logic lab=Z}
-C {lab_wire.sym} 840 60 0 0 {name=l18 sig_type=std_logic lab=S}
-C {lab_wire.sym} 1120 50 0 0 {name=l19 sig_type=std_logic lab=SB}
-C {lab_wire.sym} 1260 30 0 0 {name=l20 sig_type=std_logic lab=SF}
+C {lab_pin.sym} 1640 50 0 1 {name=l14 sig_type=std_logic lab=RDY}
+C {lab_wire.sym} -20 20 0 0 {name=l15 sig_type=std_logic lab=Y}
+C {lab_wire.sym} 220 80 0 0 {name=l16 sig_type=std_logic lab=X}
+C {lab_wire.sym} -20 125 0 0 {name=l17 sig_type=std_logic lab=VR}
+C {lab_wire.sym} 500 125 0 0 {name=l18 sig_type=std_logic lab=VR2}
+C {lab_wire.sym} 840 60 0 0 {name=l19 sig_type=std_logic lab=S}
+C {lab_wire.sym} 1120 50 0 0 {name=l20 sig_type=std_logic lab=SB}
+C {lab_wire.sym} 1260 30 0 0 {name=l21 sig_type=std_logic lab=SF}
 C {capa.sym} -200 430 0 0 {name=CW1 m=1 value=0.5f footprint=1206 device="ceramic capacitor"}
-C {lab_pin.sym} -200 400 0 0 {name=l21 sig_type=std_logic lab=X}
-C {lab_pin.sym} -200 460 0 0 {name=l22 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} -200 400 0 0 {name=l22 sig_type=std_logic lab=X}
+C {lab_pin.sym} -200 460 0 0 {name=l23 sig_type=std_logic lab=VSS}
 C {capa.sym} -80 430 0 0 {name=CW2 m=1 value=0.5f footprint=1206 device="ceramic capacitor"}
-C {lab_pin.sym} -80 400 0 0 {name=l23 sig_type=std_logic lab=VR}
-C {lab_pin.sym} -80 460 0 0 {name=l24 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} -80 400 0 0 {name=l24 sig_type=std_logic lab=VR}
+C {lab_pin.sym} -80 460 0 0 {name=l25 sig_type=std_logic lab=VSS}
 C {capa.sym} 40 430 0 0 {name=CW3 m=1 value=0.5f footprint=1206 device="ceramic capacitor"}
-C {lab_pin.sym} 40 400 0 0 {name=l25 sig_type=std_logic lab=Y}
-C {lab_pin.sym} 40 460 0 0 {name=l26 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 40 400 0 0 {name=l26 sig_type=std_logic lab=Y}
+C {lab_pin.sym} 40 460 0 0 {name=l27 sig_type=std_logic lab=VSS}
 C {capa.sym} 160 430 0 0 {name=CW4 m=1 value=0.5f footprint=1206 device="ceramic capacitor"}
-C {lab_pin.sym} 160 400 0 0 {name=l27 sig_type=std_logic lab=Z}
-C {lab_pin.sym} 160 460 0 0 {name=l28 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 160 400 0 0 {name=l28 sig_type=std_logic lab=VR2}
+C {lab_pin.sym} 160 460 0 0 {name=l29 sig_type=std_logic lab=VSS}
 C {capa.sym} 280 430 0 0 {name=CW5 m=1 value=0.5f footprint=1206 device="ceramic capacitor"}
-C {lab_pin.sym} 280 400 0 0 {name=l29 sig_type=std_logic lab=S}
-C {lab_pin.sym} 280 460 0 0 {name=l30 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 280 400 0 0 {name=l30 sig_type=std_logic lab=S}
+C {lab_pin.sym} 280 460 0 0 {name=l31 sig_type=std_logic lab=VSS}
 C {capa.sym} 400 430 0 0 {name=CW6 m=1 value=0.5f footprint=1206 device="ceramic capacitor"}
-C {lab_pin.sym} 400 400 0 0 {name=l31 sig_type=std_logic lab=SB}
-C {lab_pin.sym} 400 460 0 0 {name=l32 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 400 400 0 0 {name=l32 sig_type=std_logic lab=SB}
+C {lab_pin.sym} 400 460 0 0 {name=l33 sig_type=std_logic lab=VSS}
 C {capa.sym} 520 430 0 0 {name=CW7 m=1 value=0.5f footprint=1206 device="ceramic capacitor"}
-C {lab_pin.sym} 520 400 0 0 {name=l33 sig_type=std_logic lab=SF}
-C {lab_pin.sym} 520 460 0 0 {name=l34 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 520 400 0 0 {name=l34 sig_type=std_logic lab=SF}
+C {lab_pin.sym} 520 460 0 0 {name=l35 sig_type=std_logic lab=VSS}
 N -220 -100 1680 -100 {lab=VDDC}
 N -220 260 1680 260 {lab=VSS}
 N -20 -70 -20 -100 {lab=VDDC}
@@ -126,33 +137,27 @@ N -20 200 -20 260 {lab=VSS}
 N 220 -10 220 80 {lab=X}
 N 220 80 220 110 {lab=X}
 N 220 80 20 80 {lab=X}
-N 220 80 300 80 {lab=X}
-N 300 140 300 260 {lab=VSS}
+N 220 80 360 80 {lab=X}
+N 360 140 360 260 {lab=VSS}
 N 220 170 220 260 {lab=VSS}
 N 220 140 220 170 {lab=VSS}
-N 440 -70 440 -100 {lab=VDDC}
-N 440 -40 440 -70 {lab=VDDC}
-N 440 -10 440 60 {lab=Z}
-N 440 60 440 110 {lab=Z}
-N 400 140 380 140 {lab=Z}
-N 380 140 380 60 {lab=Z}
-N 380 60 440 60 {lab=Z}
-N 440 60 540 60 {lab=Z}
-N 540 60 540 140 {lab=Z}
-N 540 140 580 140 {lab=Z}
-N 440 170 440 260 {lab=VSS}
-N 440 140 440 170 {lab=VSS}
-N 620 170 620 260 {lab=VSS}
-N 620 140 620 170 {lab=VSS}
-N 620 -70 620 -100 {lab=VDDC}
-N 620 -40 620 -70 {lab=VDDC}
-N 620 -10 620 20 {lab=PB}
-N 620 20 620 40 {lab=PB}
-N 620 40 620 110 {lab=PB}
-N 620 20 560 20 {lab=PB}
-N 560 20 560 -40 {lab=PB}
-N 560 -40 580 -40 {lab=PB}
-N 620 40 720 40 {lab=PB}
+N 360 80 440 80 {lab=X}
+N 440 80 460 80 {lab=X}
+N 500 -70 500 -100 {lab=VDDC}
+N 500 -40 500 -70 {lab=VDDC}
+N 500 -10 500 20 {lab=PB}
+N 500 20 500 50 {lab=PB}
+N 460 -40 440 -40 {lab=PB}
+N 440 -40 440 20 {lab=PB}
+N 440 20 500 20 {lab=PB}
+N 500 20 640 20 {lab=PB}
+N 500 110 500 140 {lab=VR2}
+N 500 80 530 80 {lab=VSS}
+N 500 200 500 260 {lab=VSS}
+N 740 140 740 125 {lab=VR2}
+N 740 125 500 125 {lab=VR2}
+N 740 200 740 260 {lab=VSS}
+N 740 170 740 200 {lab=VSS}
 N 840 -70 840 -100 {lab=VDDC}
 N 840 -40 840 -70 {lab=VDDC}
 N 840 -10 840 60 {lab=S}
