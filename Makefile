@@ -124,7 +124,7 @@ $(addprefix bench-,$(BLOCK_BENCHES)): bench-%: netlist layout merged
 
 .PHONY: crossings
 crossings: netlist
-	$(PYTHON) -m kaiboost.crossings -j 2
+	$(PYTHON) -m kaiboost.crossings -j 2 --converter
 
 clean:
 	rm -rf build
