@@ -38,7 +38,7 @@ Rinn inn_source inn 1k
 * One reset and one strobe a run
 * ---------------------------------------------------------------------------
 
-Vstrobe strobe_source 0 pulse(0 {vdd} 8n 1n 1n 5n 100n)
+Vstrobe strobe_source 0 pulse(0 {vdd} 8n 1n 1n 10n 100n)
 Vreset  reset_source  0 pulse(0 {vdd} 1n 1n 1n 1n 100n)
 Xstrobe strobe_source strobe vbench vss bench_buffer
 Xreset  reset_source  reset  vbench vss bench_buffer
@@ -58,7 +58,7 @@ Cwire_done  done  0 8f
 set num_threads=1
 
 * Binary search on INP - INN over +-40 mV, one reset and strobe a run. The
-* latch is read 4.5 ns after the strobe, where it has always resolved, so
+* latch is read 9.5 ns after the strobe, where it has always resolved, so
 * a decision inside the dead band, which gives no DONE, still counts.
 let rail = 0
 let low = -40m
@@ -66,12 +66,12 @@ let high = 40m
 let middle = 0
 let step = 0
 while step < 12
-  tran 20p 13n 0 100p
+  tran 20p 18n 0 100p
   if step eq 0
     let rail = v(vbench)[0]
   end
-  meas tran oa_end find v(xdut.oa) at=12.5n > /dev/null
-  meas tran ob_end find v(xdut.ob) at=12.5n > /dev/null
+  meas tran oa_end find v(xdut.oa) at=17.5n > /dev/null
+  meas tran ob_end find v(xdut.ob) at=17.5n > /dev/null
   if oa_end lt ob_end
     let high = middle
   else

@@ -281,7 +281,7 @@ C {lab_pin.sym} 1880 -150 0 1 {name=l61 sig_type=std_logic lab=DB}
 N 1840 -200 1810 -200 {}
 C {lab_pin.sym} 1810 -200 0 0 {name=l62 sig_type=std_logic lab=LATCH_CLOCK}
 C {sg13g2_pr/sg13_lv_pmos.sym} 2040 -420 0 0 {name=M23 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2040 -300 0 0 {name=M24 l=0.5u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2040 -300 0 0 {name=M24 l=1u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 N 2060 -420 2060 -450 {}
 N 2060 -300 2060 -270 {}
 N 2060 -450 2060 -470 {}
@@ -297,7 +297,7 @@ N 2000 -300 2020 -300 {}
 N 2000 -360 1960 -360 {}
 C {lab_pin.sym} 1960 -360 0 0 {name=l66 sig_type=std_logic lab=OA}
 C {sg13g2_pr/sg13_lv_pmos.sym} 2040 -120 0 0 {name=M25 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2040 0 0 0 {name=M26 l=0.5u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2040 0 0 0 {name=M26 l=1u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 N 2060 -120 2060 -150 {}
 N 2060 0 2060 30 {}
 N 2060 -150 2060 -170 {}
