@@ -49,7 +49,7 @@ T {wide p, high threshold} 2085 -412 0 0 0.18 0.18 {}
 T {weak n, high threshold} 2085 -292 0 0 0.18 0.18 {}
 T {matches M23} 2085 -112 0 0 0.18 0.18 {}
 T {matches M24} 2085 8 0 0 0.18 0.18 {}
-T {series p, low threshold on OA} 2605 -432 0 0 0.18 0.18 {}
+T {series p, 1 um against the wire load} 2605 -432 0 0 0.18 0.18 {}
 T {strong n, low threshold on OA} 2605 -132 0 0 0.18 0.18 {}
 T {minimum} 2765 -132 0 0 0.18 0.18 {}
 T {minimum} 2925 -132 0 0 0.18 0.18 {}
@@ -312,21 +312,21 @@ N 2000 -120 2000 0 {}
 N 2000 0 2020 0 {}
 N 2000 -60 1960 -60 {}
 C {lab_pin.sym} 1960 -60 0 0 {name=l70 sig_type=std_logic lab=OB}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2560 -440 0 0 {name=M27 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2560 -440 0 0 {name=M27 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 N 2580 -440 2600 -440 {}
 C {lab_pin.sym} 2600 -440 0 1 {name=l71 sig_type=std_logic lab=VDDC}
 N 2540 -440 2520 -440 {}
 C {lab_pin.sym} 2520 -440 0 0 {name=l72 sig_type=std_logic lab=OA}
 N 2580 -470 2580 -490 {}
 C {lab_pin.sym} 2580 -490 0 1 {name=l73 sig_type=std_logic lab=VDDC}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2560 -360 0 0 {name=M28 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2560 -360 0 0 {name=M28 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 N 2580 -360 2600 -360 {}
 C {lab_pin.sym} 2600 -360 0 1 {name=l74 sig_type=std_logic lab=VDDC}
 N 2540 -360 2520 -360 {}
 C {lab_pin.sym} 2520 -360 0 0 {name=l75 sig_type=std_logic lab=HB}
 N 2580 -410 2580 -390 {}
 C {lab_pin.sym} 2580 -400 0 0 {name=l76 sig_type=std_logic lab=SA1}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2560 -280 0 0 {name=M29 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2560 -280 0 0 {name=M29 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 N 2580 -280 2600 -280 {}
 C {lab_pin.sym} 2600 -280 0 1 {name=l77 sig_type=std_logic lab=VDDC}
 N 2540 -280 2520 -280 {}
@@ -356,21 +356,21 @@ N 2580 -190 2900 -190 {}
 N 2580 -90 2900 -90 {}
 C {lab_pin.sym} 2900 -90 0 1 {name=l83 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 2900 -190 0 1 {name=l84 sig_type=std_logic lab=SETA}
-C {sg13g2_pr/sg13_lv_pmos.sym} 3160 -440 0 0 {name=M33 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 3160 -440 0 0 {name=M33 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 N 3180 -440 3200 -440 {}
 C {lab_pin.sym} 3200 -440 0 1 {name=l85 sig_type=std_logic lab=VDDC}
 N 3140 -440 3120 -440 {}
 C {lab_pin.sym} 3120 -440 0 0 {name=l86 sig_type=std_logic lab=OB}
 N 3180 -470 3180 -490 {}
 C {lab_pin.sym} 3180 -490 0 1 {name=l87 sig_type=std_logic lab=VDDC}
-C {sg13g2_pr/sg13_lv_pmos.sym} 3160 -360 0 0 {name=M34 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 3160 -360 0 0 {name=M34 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 N 3180 -360 3200 -360 {}
 C {lab_pin.sym} 3200 -360 0 1 {name=l88 sig_type=std_logic lab=VDDC}
 N 3140 -360 3120 -360 {}
 C {lab_pin.sym} 3120 -360 0 0 {name=l89 sig_type=std_logic lab=HA}
 N 3180 -410 3180 -390 {}
 C {lab_pin.sym} 3180 -400 0 0 {name=l90 sig_type=std_logic lab=SB1}
-C {sg13g2_pr/sg13_lv_pmos.sym} 3160 -280 0 0 {name=M35 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 3160 -280 0 0 {name=M35 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 N 3180 -280 3200 -280 {}
 C {lab_pin.sym} 3200 -280 0 1 {name=l91 sig_type=std_logic lab=VDDC}
 N 3140 -280 3120 -280 {}

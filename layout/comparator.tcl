@@ -30,7 +30,7 @@ load comparator
 box values 0 0 0 0
 
 # ---------------------------------------------------------------------------
-# Rows: channel, strap direction, then name, type, finger width, length,
+# Rows: pair, strap direction, then name, type, finger width, length,
 # gate, drain and source of each device
 # ---------------------------------------------------------------------------
 
@@ -85,12 +85,12 @@ set rows {
     M20 pmos 0.5 0.13 LATCH_CLOCK OB VDDC
     M23 pmos 1 0.13 OA HA VDDC
     M25 pmos 1 0.13 OB HB VDDC
-    M27 pmos 0.5 0.13 OA SA1 VDDC
-    M28 pmos 0.5 0.13 HB SA2 SA1
-    M29 pmos 0.5 0.13 CLOSED SETA SA2
-    M33 pmos 0.5 0.13 OB SB1 VDDC
-    M34 pmos 0.5 0.13 HA SB2 SB1
-    M35 pmos 0.5 0.13 CLOSED SETB SB2
+    M27 pmos 1 0.13 OA SA1 VDDC
+    M28 pmos 1 0.13 HB SA2 SA1
+    M29 pmos 1 0.13 CLOSED SETA SA2
+    M33 pmos 1 0.13 OB SB1 VDDC
+    M34 pmos 1 0.13 HA SB2 SB1
+    M35 pmos 1 0.13 CLOSED SETB SB2
   }
   {2 up} {
     M41 nmos 0.3 0.13 RESET QA VSS
@@ -150,8 +150,6 @@ proc paint_box {layer x1 y1 x2 y2} {
   paint $layer
 }
 
-# Via boxes are long in y, so that the cut has its end cap on both metals
-# and every landing meets the minimum metal area.
 proc cut {x y layer} {
   paint_box $layer [expr {$x - 0.13}] [expr {$y - 0.12}] [expr {$x + 0.13}] [expr {$y + 0.12}]
 }
@@ -162,6 +160,8 @@ proc strap {layer x y1 y2 width} {
   paint_box $layer [expr {$x - $width / 2.0}] [expr {min($y1, $end)}] [expr {$x + $width / 2.0}] [expr {max($y1, $end)}]
 }
 
+# Landing vias are long in y, so that each cut has its end cap on both
+# metals and every landing meets the minimum metal area.
 proc stack {x y layers} {
   foreach layer $layers {
     paint_box $layer [expr {$x - 0.13}] [expr {$y - 0.28}] [expr {$x + 0.13}] [expr {$y + 0.28}]
