@@ -12,7 +12,7 @@ T {INP (LX) and INN (VOUT) feed the sources, so the stage works with its inputs 
 T {XA and XB settle near 0.55 V, where the StrongARM pair has gain. Current flows only while STROBE is high.} -40 -500 0 0 0.18 0.18 {}
 T {replica at half the pair width,} 0 -380 0 0 0.18 0.18 {}
 T {pair runs at twice its current} 0 -362 0 0 0.18 0.18 {}
-T {as RA} 140 -180 0 0 0.18 0.18 {}
+T {rhigh 27 kOhm, sets the replica current} 140 -180 0 0 0.18 0.18 {}
 T {switch, 2% of RBIAS} 145 -10 0 0 0.18 0.18 {}
 T {8 um2 a side for 1 mV} 345 -370 0 0 0.18 0.18 {}
 T {of threshold mismatch} 345 -352 0 0 0.18 0.18 {}
@@ -26,10 +26,12 @@ T {L 1.5 um, slow} 85 268 0 0 0.18 0.18 {}
 T {L 1.5 um, slow} 85 388 0 0 0.18 0.18 {}
 T {54 fF, input settling} 225 415 0 0 0.18 0.18 {}
 T {drives the latch clock} 525 268 0 0 0.18 0.18 {}
+T {drives the latch clock} 525 388 0 0 0.18 0.18 {}
 T {L 1.5 um, slow} 965 268 0 0 0.18 0.18 {}
 T {L 1.5 um, slow} 965 388 0 0 0.18 0.18 {}
 T {24 fF, decision deadline} 1105 415 0 0 0.18 0.18 {}
 T {drives two set gates} 1405 268 0 0 0.18 0.18 {}
+T {minimum logic} 1405 388 0 0 0.18 0.18 {}
 T {StrongARM latch} 920 -560 0 0 0.3 0.3 {}
 T {Its offset is divided by the input stage gain of about 5.} 920 -520 0 0 0.18 0.18 {}
 T {latch p} 1045 -372 0 0 0.18 0.18 {}
@@ -50,24 +52,45 @@ T {weak n, high threshold} 2085 -292 0 0 0.18 0.18 {}
 T {matches M23} 2085 -112 0 0 0.18 0.18 {}
 T {matches M24} 2085 8 0 0 0.18 0.18 {}
 T {series p, 1 um against the wire load} 2605 -432 0 0 0.18 0.18 {}
+T {series p, 1 um} 2605 -352 0 0 0.18 0.18 {}
+T {series p, 1 um} 2605 -272 0 0 0.18 0.18 {}
 T {strong n, low threshold on OA} 2605 -132 0 0 0.18 0.18 {}
 T {minimum} 2765 -132 0 0 0.18 0.18 {}
 T {minimum} 2925 -132 0 0 0.18 0.18 {}
 T {matches M27} 3205 -432 0 0 0.18 0.18 {}
+T {series p, 1 um} 3205 -352 0 0 0.18 0.18 {}
+T {series p, 1 um} 3205 -272 0 0 0.18 0.18 {}
 T {matches M30} 3205 -132 0 0 0.18 0.18 {}
+T {minimum} 3365 -132 0 0 0.18 0.18 {}
+T {minimum} 3525 -132 0 0 0.18 0.18 {}
 T {Result latches} 1960 120 0 0 0.3 0.3 {}
 T {Two mirrored NOR latches, cleared by RESET at the start of each cycle.} 1960 160 0 0 0.18 0.18 {}
 T {NOR2 p, series} 2085 268 0 0 0.18 0.18 {}
-T {minimum} 2085 488 0 0 0.18 0.18 {}
-T {minimum} 2245 488 0 0 0.18 0.18 {}
-T {matches M39} 2885 268 0 0 0.18 0.18 {}
-T {matches M43} 3285 268 0 0 0.18 0.18 {}
+T {NOR2 p, series} 2085 348 0 0 0.18 0.18 {}
+T {minimum logic} 2085 488 0 0 0.18 0.18 {}
+T {minimum logic} 2245 488 0 0 0.18 0.18 {}
+T {NOR2 p, series} 2485 268 0 0 0.18 0.18 {}
+T {NOR2 p, series} 2485 348 0 0 0.18 0.18 {}
+T {minimum logic} 2485 488 0 0 0.18 0.18 {}
+T {minimum logic} 2645 488 0 0 0.18 0.18 {}
+T {NOR2 p, series} 2885 268 0 0 0.18 0.18 {}
+T {NOR2 p, series} 2885 348 0 0 0.18 0.18 {}
+T {minimum logic} 2885 488 0 0 0.18 0.18 {}
+T {minimum logic} 3045 488 0 0 0.18 0.18 {}
+T {NOR2 p, series} 3285 268 0 0 0.18 0.18 {}
+T {NOR2 p, series} 3285 348 0 0 0.18 0.18 {}
+T {minimum logic} 3285 488 0 0 0.18 0.18 {}
+T {minimum logic} 3445 488 0 0 0.18 0.18 {}
 T {Outputs} 1960 640 0 0 0.3 0.3 {}
 T {EARLY follows the INP side. LATE balances the load on QAB. DONE is high once either side has set.} 1960 680 0 0 0.18 0.18 {}
 T {drives about 10 fF} 2085 788 0 0 0.18 0.18 {}
-T {matches M55} 2485 788 0 0 0.18 0.18 {}
+T {drives about 10 fF} 2085 908 0 0 0.18 0.18 {}
+T {same load as QAB sees} 2485 788 0 0 0.18 0.18 {}
+T {same load as QAB sees} 2485 908 0 0 0.18 0.18 {}
 T {NAND2 p} 2925 788 0 0 0.18 0.18 {}
+T {NAND2 p} 3085 788 0 0 0.18 0.18 {}
 T {NAND2 n, series} 2925 908 0 0 0.18 0.18 {}
+T {NAND2 n, series} 2925 1008 0 0 0.18 0.18 {}
 C {ipin.sym} -440 -480 0 0 {name=p1 lab=INP}
 C {ipin.sym} -440 -440 0 0 {name=p2 lab=INN}
 C {ipin.sym} -440 -400 0 0 {name=p3 lab=STROBE}
