@@ -399,7 +399,6 @@ dict for {key bx} $bridges {
 }
 
 # tracks, then one metal4 spine for each net that spans pairs
-set index 0
 dict for {key xs} $reach {
   lassign [split $key ,] channel net
   set track_y [dict get $tracks $channel $net]
