@@ -73,11 +73,13 @@ save v(vddc) v(inp_source) v(inn_source) v(strobe) v(early) v(done) v(xdut.late)
 run
 let half = v(vddc)[0] / 2
 
-* sign and delay at 30 mV overdrive
+* sign and delay at 30 mV overdrive. DONE can start high from the
+* operating point, so its rises are counted from just before the first
+* strobe.
 meas tran t_strobe_pos when v(strobe)=half rise=1
-meas tran t_done_pos   when v(done)=half   rise=1
+meas tran t_done_pos   when v(done)=half   rise=1 td=200n
 meas tran t_strobe_neg when v(strobe)=half rise=2
-meas tran t_done_neg   when v(done)=half   rise=2
+meas tran t_done_neg   when v(done)=half   rise=2 td=200n
 meas tran early_pos find v(early) at=219n
 meas tran early_neg find v(early) at=239n
 let delay_30mv_ns = max(t_done_pos - t_strobe_pos, t_done_neg - t_strobe_neg) * 1e9

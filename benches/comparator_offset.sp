@@ -1,6 +1,6 @@
 * comparator offset bench
 * ---------------------------------------------------------------------------
-* offset.sp   input-referred offset of the comparator at the rail
+* comparator_offset.sp   input-referred offset of the comparator at the rail
 * ---------------------------------------------------------------------------
 
 * ---------------------------------------------------------------------------
