@@ -243,3 +243,65 @@ with a failing case. Rows marked open stand in signoff/pending.
      - bias_stability: 61.3 / 61.1 / 62.7 degrees at typical / slow_cold /
        fast_hot
 
+
+4. Review of the revised plan
+=============================
+
+The revised plan was read once more against the requirement, the plan and
+the review of the first build. Each case below was worked through the
+plan's numbers, and the plan was fixed.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 28 28
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run, result so far
+   * - F1
+     - A ladder that ends at half the rail reads a rail-independent tauN
+       wrongly, so at 1.08 V the first coarse code turns off 23 ns late.
+     - high
+     - One ramp whose capacitance the code selects, fed from the one-shot's
+       own bias line and ending at the one-shot's kind of trip, so tauP /
+       tauN is a capacitor ratio at every rail.
+     - ladder bench against the real one-shot at the eight corners of
+       signoff/crossings.toml: ratio_code16 0.0835 to 0.0903 while tauN at
+       its first pulse runs from 883 to 2107 ns (doc/crossings.rst); boost
+       at slow_cold with the trim one step short in doc/crossings.rst
+   * - F2
+     - The planned measures alone leave a cycle at about 25 CPU s.
+     - high
+     - A ladder of 43 transistors, a sparse grid, the logic's inputs as pin
+       capacitance, and a whole run timed before the cycle counts settle.
+     - cpu_per_cycle_s of the boost runs (README); each attempt in
+       doc/failures.rst, 2.12, 2.13, 2.18 and 2.19
+   * - F3
+     - A flat extraction of the drawn switches adds about 1,200 devices to
+       every run.
+     - high
+     - The converter runs use the project's own netlist, each unit's
+       fingers merged into one device and Magic's capacitance kept
+       (kaiboost/extracted.py, make merged).
+     - power_nfet 16 devices from 864 and power_pfet 16 from 352, all
+       capacitance kept; the commutation bench on the merged and the flat
+       nFET gave the same decisions and residuals within 0.7 points, at
+       4.2 times less wall time (typical)
+   * - F4
+     - A load sized by the open-circuit voltage alone lets the rail drift
+       8.8 mV in 2 ms at slow_cold.
+     - medium
+     - The load is sized for each corner as vdd squared over the power
+       stored there.
+     - rail_drift_mv of every boost run (README)
+   * - F5
+     - A pFET follower of an input at the rail has no headroom for its
+       current source.
+     - medium
+     - A common-gate pFET pair with its sources on LX and VOUT, its gates
+       on a diode replica from VDDC, powered only while STROBE is high.
+     - comparator_offset bench, extracted, 10 samples: 1.34 / 1.19 / 1.56
+       mV sigma at typical / slow_cold / fast_hot and 1.40 mV at ff, 1.32 V,
+       0 C; commutation_decisions 0 at every corner

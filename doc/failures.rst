@@ -268,6 +268,10 @@ nets crossed into Icarus through kit buffers, 20 transistors that only
 present a pin's load. They are now 3 fF capacitors with the bridges on the
 nets themselves, and the same run cost 18.5 s a cycle with the same
 figures (efficiency 88.91% against 88.91%, residual 1.75% against 1.76%).
+With the drawn comparator, the five kit buffers on the code lines gave way
+to 3 kOhm, a kit buffer's output resistance, and a cycle went from 18.8
+to 16.8 CPU s, again with the same figures (efficiency 88.98% against
+88.97%, residual 3.11% against 3.11%, 16 cycles, typical).
 
 2.20 PON pulse missed at ff, 1.32 V, 0 C
 ----------------------------------------

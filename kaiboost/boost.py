@@ -27,6 +27,7 @@ WINDOW        = 8         # whole periods integrated at the end
 SOURCE_OHM    = 500.0
 EDGE          = 10e-9     # clock and control edges
 LOGIC_EDGE    = 1e-9      # edges into the logic's input buffers
+CODE_OHM      = 3e3       # output resistance of a kit buffer on a code line
 STRESS_VOLTS  = 1.65      # thin-oxide rating on node X
 MAX_STEP      = 1e-6      # explicit, as ngspice would cap it at the print step
 FINE_STEP     = 10e-9     # time grid while the converter switches
@@ -166,8 +167,9 @@ Rrst    rst_s  rst_n 1k
 XDUT lx vout vddc vss clk en rst_n {trims}
 + code0 code1 code2 code3 code4 early done kaiboost
 
-* calibration logic in Icarus, loading its inputs with a kit buffer's pin
-* capacitance and driving its outputs through kit buffers
+* calibration logic in Icarus, with a kit buffer's pin capacitance on its
+* inputs and a kit buffer's output resistance on its outputs. Kit buffers
+* in their place cost about 18% of a cycle and changed no figure.
 Cin_clk    clk   vss 3f
 Cin_rst    rst_n vss 3f
 Cin_en     en    vss 3f
@@ -184,7 +186,7 @@ Acal [d_clk d_rst d_en d_cal d_early d_done d_ci4 d_ci3 d_ci2 d_ci1 d_ci0]
 .model calibration d_cosim simulation="ivlng" sim_args=["kaiboost_cal.vvp"]
 Adac [d_c4 d_c3 d_c2 d_c1 d_c0] [c4_a c3_a c2_a c1_a c0_a] from_logic
 .model from_logic dac_bridge out_low=0 out_high={vdd} t_rise=3n t_fall=3n
-""" + "\n".join(f"Xbuf_code{bit} code{bit} c{bit}_a vddc vss sg13g2_buf_1" for bit in range(5)) + f"""
+""" + "\n".join(f"Rcode{bit}   c{bit}_a code{bit} {CODE_OHM:g}" for bit in range(5)) + f"""
 
 * time grid
 {time_grid(run)}
