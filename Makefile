@@ -27,7 +27,7 @@ all: netlist logic layout merged
 # ---------------------------------------------------------------------------
 
 setup:
-	$(PYTHON) -m pip install -q --disable-pip-version-check numpy pytest
+	$(PYTHON) -m pip install -q --disable-pip-version-check numpy pytest klayout
 
 # ---------------------------------------------------------------------------
 # Leaf netlists
@@ -117,6 +117,16 @@ BLOCK_BENCHES := switches drivers oneshot ladder bias bias_loop powerup comparat
 .PHONY: $(addprefix bench-,$(BLOCK_BENCHES))
 $(addprefix bench-,$(BLOCK_BENCHES)): bench-%: netlist layout merged
 	signoff sim $(CONFIG) $* --corner typical
+
+# ---------------------------------------------------------------------------
+# Layout pictures in doc/, committed with their generator
+# ---------------------------------------------------------------------------
+
+KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
+
+.PHONY: pictures
+pictures: layout
+	$(KLAYOUT_PYTHON) -m kaiboost.layout_png
 
 # ---------------------------------------------------------------------------
 # Crossed corners, run outside CI and recorded in doc/crossings.rst

@@ -20,7 +20,7 @@ vfixed  fixed   0       {vdd}
 xforced pbf rdyf fixed 0                    bias
 vmeasf  fixed   loadf   0
 xloadf  0 pbf loadf loadf                   sg13_lv_pmos w=1.65u l=20u ng=1 m=1
-.ic v(xforced.y)={vdd-0.38} v(xforced.x)=0.55 v(xforced.vr)=0.32 v(xforced.s)={vdd}
+.ic v(xforced.y)={vdd-0.39} v(xforced.x)=0.48 v(xforced.vr)=0.27 v(xforced.s)={vdd}
 
 * Nets of a few femtofarads hold about a femtocoulomb, so the charge
 * tolerance is cut from the default 10 fC to 1 fC. At the default, latches

@@ -379,14 +379,19 @@ typical, ratio_code16 spreads from 0.0821 to 0.0859.
 3.10 tauN spread over mismatch
 ------------------------------
 
-With the shared diode, tauN at the middle trim code still spreads from
+With the shared diode, tauN at the middle trim code still spread from
 1130 to 1894 ns over the 10 ladder samples, and the bias bench's charge
-current has 14% sigma over 10 samples (typical). In whole-converter sample
-5 (16 cycles, 200 mV, typical) tauN is long, the input sits below its
-maximum power point, the zero-current ratio falls under code 1 and the
-code stays at 1 with 13.8% residual, while the other samples stay at 1.9
-to 2.9%. The spread comes from the bias core and its mirrors, all small
-devices in weak inversion.
+current had 13.6% sigma over its mean (10 samples, typical). In
+whole-converter sample 5 (16 cycles, 200 mV, typical) tauN was long, the
+input sat below its maximum power point, the zero-current ratio fell under
+code 1 and the code stayed at 1 with 13.8% residual, while the other
+samples stayed at 1.9 to 2.9%. Runs of the bias bench with one group of
+devices enlarged at a time put about 8.6% on the 0.15 by 0.13 um M1, whose
+Vgs over R1 sets the current, and most of the rest on the weak-inversion
+mirrors MP3, MZ and MO1. PB is now fed by M3 and R2, a copy of the M2 and
+R1 branch, so no mirror sits between the core and the diode, and M1 is
+0.15 by 15 um. The charge current spreads 1.74% and tauN 2.0% (bias and
+ladder benches, 10 samples, typical).
 
 3.11 Lost step at the bias mirror node
 --------------------------------------
@@ -408,6 +413,27 @@ typical). A 24-cycle run at 100 mV, typical, then stored 3.63 uW at 72.8%
 efficiency against 68.1% before, but the code still dithers between 0 and
 1 with 41.4% residual, because the zero-current point lies inside the
 jump from code 0 to code 1.
+
+3.13 Long M1 and the kit's threshold
+------------------------------------
+
+A wider M1 of the same aspect ratio (1.5 by 1.3 um) left the core near
+zero current, because its Vgs at 20 nA is 0.16 V against 0.33 V for the
+short device. A 0.3 by 40 um M1 matched well but raised the current by 33%
+at fast_hot, since its Vgs fell less than the rhigh resistance. The narrow
+0.15 by 15 um device tracks R1 and holds 21.5 to 22.9 nA over the corners.
+
+3.14 PB settling after start-up
+-------------------------------
+
+With M3 limited by R2, PB fell from the rail at about 22 nA into the
+one-shot's and ladder's gate lines, and the ladder bench read 2028 ns at
+the first one-shot pulse. Pulling PB itself low during start-up made the
+start-up fault read over 10,000%, because the startup bench reads the
+current through a copy of the PB diode. MstartR2 shorts R2 during start-up
+instead, so PB settles from below and stays at the rail when the core does
+not start. A 0.15 by 2 um device leaked 2.9 nA into PB at fast_hot, and
+the 0.15 by 0.13 um one leaks about 0.25 nA.
 
 4. Comparator and dead time
 ===========================
@@ -433,7 +459,8 @@ the latch's input to about 0.6 V, and the offset to 3.42 mV sigma
 (comparator bench, typical, 10 samples). An earlier version of this note
 said that the kit has no rhigh mismatch. That was wrong: a probe of 20
 rhigh of 0.5 by 10 um, run in the review of the first build, gave 2.6%
-sigma. Whether the comparator bench's samples draw it has not been checked.
+sigma. The comparator bench's samples draw it, because signoff loads the
+kit's resistor mismatch library.
 
 4.3 Dead time spread over corners
 ---------------------------------
@@ -442,3 +469,125 @@ An inverter chain loaded by MIM spread the dead time from 0.81 to 2.23 ns
 over the corners. The delay is now an rppd-MIM RC after a balanced GN sense
 inverter, and the dead time is 1.33, 1.89 and 1.08 ns at typical, slow_cold
 and fast_hot with the real drivers and switches (deadtime bench).
+
+4.4 Preamplifier in triode at the rail
+--------------------------------------
+
+With its gates at VOUT, the nFET preamplifier's input pair sat in triode
+and its gain fell to 0.9 at ff, 1.32 V, 0 C. The input stage is now a
+common-gate pFET pair with its sources on LX and VOUT, its gates on a
+half-width diode replica from VDDC, and rhigh loads that put XA and XB near
+0.55 V. Offset is 1.48 mV sigma on the schematic and 1.34 mV on the layout
+(10 samples, typical).
+
+4.5 Magic's rhigh not read back
+-------------------------------
+
+Magic wrote rhigh without EXTBlock, and its own GDS input then did not find
+the resistor. The comparator's resistors are the kit's KLayout PCell, read
+read-only.
+
+4.6 Gate contacts of narrow generated devices
+---------------------------------------------
+
+Magic's generated devices under 0.5 um width put the gate via within
+0.18 um of the drain and source vias (V1.b, M2.b), and the 0.15 um device
+failed M1.b. The gate leaves on Metal1 without a via, and M24 and M26 are
+0.3 by 1 um in place of 0.15 by 0.5 um.
+
+4.7 Wiring of the first comparator layout
+-----------------------------------------
+
+The first layout carried every net on long tracks to one spine, 870 fF in
+all. The latch then fired 4.7 ns after the strobe, and the offset samples
+read -17 mV in the mean. Rows now face each other in pairs of channels
+joined by local bridges (452 fF). The set pull-ups are 1 um wide, and the
+offset bench reads the latch 9.5 ns after a 10 ns strobe. The drawn
+comparator still decides 10 mV in 6.85 ns at slow_cold, over the 5 ns of
+the plan, and its layout adds about 2 mV of systematic offset (signoff
+pending).
+
+4.8 Pull-up on the replica gate
+-------------------------------
+
+A pFET holding BIAS at VDDC between strobes cut the idle current at
+fast_hot. BIAS then had to fall 0.5 V at typical, and on the layout the
+input stage settled 2 ns late. The pull-up was removed.
+
+4.9 Comparator bench reading DONE from time zero
+------------------------------------------------
+
+DONE can start high from the operating point, and the comparator bench
+counted its rises from time zero, so delay_30mv_ns read -15.3 ns on the
+drawn comparator. The rises are now counted from 200 ns, just before the
+first strobe (4.73 ns at typical).
+
+5. Layout
+=========
+
+5.1 nFET switch metal over its budget
+-------------------------------------
+
+The first power_nfet layout read 356.8 mOhm from LX to VSS at slow_cold
+and 327.9 mOhm at typical (signoff run signoff/power_nfet.toml), against
+the specification's 300 mOhm and 172.5 mOhm of schematic. Its sources
+reached Metal2 only through one Via2 row a stripe, its stripes were Metal3
+alone and its buses Metal3 to Metal5. The sources now also go through Via1
+into a lower Metal2 plate under half of each unit, the stripes stack
+Metal3 to Metal5, and the buses add TopMetal1. The same run gives
+279.7 mOhm at slow_cold and 251.0 mOhm at typical.
+
+5.2 Magic's resistance extraction reads twice the hand figure
+-------------------------------------------------------------
+
+Magic's rc extraction puts about 107 mOhm of metal in series with the nFET
+switch (251.0 against 144.1 mOhm without resistance, typical), while
+python3 -m kaiboost.metal gives 52 mOhm from the layout's geometry and the
+kit's sheet and cut resistances. For the pFET the two read 196 and
+136 mOhm. Even the nearest finger sees about 40 mOhm on each side in
+Magic's netlist, so it may lump each contact array as one cut; this was
+not proven. The rows are signed off on Magic's figures, and the top takes
+the hand figures.
+
+5.3 Extraction replaced by the project's own netlist
+----------------------------------------------------
+
+With extracted set for a cell, signoff extract of that configuration
+writes the project's netlist to build/extracted instead of Magic's. The
+merged netlist is kept in build/merged and is made through a configuration
+without that key. The switches' own configurations extract with
+resistance, which puts every finger on nodes of its own, so each switch is
+extracted through its driver's configuration.
+
+5.4 Operating point printing every node
+---------------------------------------
+
+The nFET on-resistance deck first held .op beside the control block's op,
+and ngspice printed every node of the rc netlist, 25 MB of log a corner.
+The deck now runs op from the control block only.
+
+5.5 Cut arrays written twice
+----------------------------
+
+The first pFET layout painted Via3 along the whole length of each comb
+finger, over the Via2 landings, and KLayout reported 1908 Via3 width and
+space errors, because Magic wrote a cut grid for each of the two
+overlapping regions. Via3 now fills only the gaps between Via2 rows, and
+in the bars Via3 and Via4 each take one half.
+
+5.6 On-resistance set by the label's shape
+------------------------------------------
+
+With LX and VOUT labelled over their whole bars, the rc extraction put
+each port node at one point of its label, and the series resistance read
+86 mOhm on LX against 144 mOhm on VOUT. The labels now sit at the outer
+edge of each bar's centre, where the level above connects, and the sides
+read 99 and 97 mOhm (on_resistance, typical, 2136.0 mOhm in all).
+
+5.7 Devices drawn at the origin
+-------------------------------
+
+The kit's Magic generator draws about the origin whatever the box, so the
+first driver layout stacked its six devices on one spot, and getcell
+places a cell by its lower-left corner. Each device is now its own cell,
+placed with getcell's child and parent reference points.

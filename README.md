@@ -17,7 +17,9 @@ kaiboost is a thermoelectric-harvesting boost converter for a self-powered senso
           +------+ CODE[4:0] <---- kaiboost_cal (SystemVerilog) <+
 ```
 
-The leaf cells are xschem schematics in cells/. ladder_p is drawn with wires; the others are still written by the generators in cells/generate/. The top, spice/kaiboost.spice, wires them and holds the vertical PNP of the pFET drain, the damped supply decoupling and the estimated wire loads between blocks. The calibration logic is rtl/kaiboost_cal.sv.
+The leaf cells are xschem schematics in cells/, each drawn with wires and the reason for each size beside its device. The top, spice/kaiboost.spice, wires them and holds the vertical PNP of the pFET drain, the damped supply decoupling, the metal resistance of the drawn switches and the estimated wire loads between blocks. The calibration logic is rtl/kaiboost_cal.sv.
+
+The power stage and the comparator are drawn: power_nfet, power_pfet, driver_n, driver_p and the comparator each have a Magic Tcl script in layout/ and a sign-off configuration of their own (signoff/CELL.toml) with the locked row of that block. The converter runs simulate these five blocks from their extractions, with each unit's fingers merged into one multi-finger device and Magic's capacitance kept (kaiboost/extracted.py), and the other blocks from their schematics.
 
 ## Results
 
@@ -80,26 +82,30 @@ The block figures are listed below.
 
 ## Use
 
-The project needs `signoff`, the sign-off command installed on the design machine, together with ngspice, xschem, Icarus Verilog, Yosys and the IHP SG13G2 kit under PDK_ROOT. Only a run whose last line is SIGNOFF PASS is signed off; SIGNOFF OPEN means that every failing item stands in signoff/pending.
+The project needs `signoff`, the sign-off command installed on the design machine, together with ngspice, xschem, Magic, KLayout's Python module, Icarus Verilog, Yosys and the IHP SG13G2 kit under PDK_ROOT. Only a run whose last line is SIGNOFF PASS is signed off; SIGNOFF OPEN means that every failing item stands in signoff/pending.
 
-Two commands do all the set-up and work on a fresh machine of that kind:
+The commands below do all the set-up and work on a fresh machine of that kind.
 
 | Command | What it does |
 |---|---|
-| `make boost` | installs the Python packages, netlists the cells, synthesises the logic and runs the converter at 200 mV, typical, 40 cycles, printing its figures |
-| `make test` | the same set-up, then the pytest cases and `signoff run signoff/kaiboost.toml` |
+| `make boost` | installs the Python packages, netlists the cells, synthesises the logic, draws and extracts the five drawn blocks, and runs the converter at 200 mV, typical, 40 cycles, printing its figures |
+| `make test` | the same set-up, then the pytest cases, `signoff run` of each drawn block's configuration, and `signoff run signoff/kaiboost.toml`, whose verdict is the last line |
+| `make crossings` | every block bench at the three corners and five crossed corners of signoff/crossings.toml, and the converter at two review cases, written to doc/crossings.rst (outside CI) |
 
 Block benches run one at a time with `make bench-NAME` (switches, drivers, oneshot, ladder, bias, bias_loop, powerup, comparator, deadtime, startup, commutation), and the switch sizing with `python3 -m kaiboost.sizing --corner typical`.
 
 ## Repository
 
+The folders of the project are listed below.
+
 | Folder | Contents |
 |---|---|
-| cells | xschem leaf schematics and symbols, and the generators in cells/generate of all but ladder_p |
+| cells | xschem leaf schematics and symbols |
+| layout | Magic Tcl scripts of the five drawn blocks |
 | spice | kaiboost.spice, the top |
 | rtl | kaiboost_cal.sv, the calibration search |
 | benches | ngspice block benches |
-| kaiboost | Python tools: converter bench, waveform measurements, switch sizing, logic netlist |
+| kaiboost | Python tools: converter bench, waveform measurements, switch sizing, logic netlist, finger merging, switch metal resistance, crossed corners |
 | tests | pytest cases, tests/cases, tests/faults (planted faults) |
-| signoff | kaiboost.toml, the locked limits copy, pending |
-| doc | datasheet, design review, design failure notes |
+| signoff | kaiboost.toml, the drawn blocks' configurations, crossings.toml, the locked limits copies, pending |
+| doc | datasheet, design review, design failure notes, crossed-corner record |
