@@ -53,22 +53,23 @@ if done is high and the cycle fired with en high, and it saturates at 0 and
 ---------
 
 The one-shot fires on the rising clock edge if EN, RST_N and the bias-ready
-flag are high. Its ramp is a MIM capacitor charged by 25 times the 20 nA
-reference, and the pulse ends when the ramp passes the threshold of its trip
-inverter, near half the rail. The ramp stays full until the clock falls,
-which empties it and arms the next cycle, so a cycle cannot fire twice. The
-ladder starts when NON falls. Its ramp is charged by a mirror of the same
-kind up to a trip inverter of the same kind, and the code selects the ramp
-capacitance from 2.68 fF MIM units, so tauP / tauN is a ratio of
-capacitors. Code 0 gives tauP / tauN = 0.035, codes 1 to 28 step by 0.00184
-from 0.067 to 0.117, and codes 29 to 31 reach 0.259 (ladder bench,
-typical). The dead-time block turns the pFET on a fixed delay after the nFET
-gate is sensed low, gates each driver by the other switch's sensed gate, and strobes the
-comparator 2 ns after the pFET gate rises. The comparator has two
-resistor-loaded preamplifier stages, powered only while it is strobed, ahead
-of a StrongARM latch, because a StrongARM alone with its inputs at the rail
-showed 15.8 mV of offset. Its result is cleared only when the next cycle
-starts.
+flag are high. Its ramp is a MIM capacitor charged by about 0.5 uA, 22.5
+times the 22 nA reference, and the pulse ends when the ramp passes the
+threshold of its trip inverter, near half the rail. The ramp stays full
+until the clock falls, which empties it and arms the next cycle, so a cycle
+cannot fire twice. The ladder starts when NON falls. Its ramp is charged
+from the same bias line (PB) by a source of the same size, up to a trip
+inverter of the same kind, and the code selects the ramp capacitance from
+MIM units, so tauP / tauN is a ratio of capacitors. Code 0 gives tauP /
+tauN = 0.039, codes 1 to 28 step by 0.00164 from 0.060 to 0.105, and codes
+29 to 31 reach 0.229 (ladder bench, typical, ratios to the one-shot's first
+pulse). The dead-time block turns the pFET on a fixed delay after the nFET
+gate is sensed low, gates each driver by the other switch's sensed gate,
+and strobes the comparator 2 ns after the pFET gate rises. The comparator's
+input stage is a common-gate pFET pair with its sources on LX and VOUT,
+powered only while it is strobed, ahead of a StrongARM latch, because a
+StrongARM alone with its inputs at the rail showed 15.8 mV of offset. Its
+result is cleared only when the next cycle starts.
 
 3.2 Power-up
 ------------

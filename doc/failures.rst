@@ -284,6 +284,23 @@ start of the nFET pulse and the figures are printed on two lines. The
 first pulse comes 0.75 period after RDY there (signoff sim
 signoff/crossings.toml powerup --corner ff_high_cold).
 
+2.21 Lost time step at 60 and 100 mV, fast_hot
+----------------------------------------------
+
+In the first signoff run with the drawn switches (CI, commit 754cd69) the
+24-cycle runs at 60 and 100 mV, fast_hot, lost the time step in both
+solver settings, each time 1.186 us after a rising clock edge, where the
+nFET turns off, and each stop named the pnpMPA. The PNP then sat on the
+pFET's inner nodes, behind 68 and 67 mOhm of metal. The 60 mV deck, cut to
+12 cycles, stopped at the same instant (471.186 us) and ran through with
+the PNP on LX and VOUT, with method trap, or with gmin at 1e-11. With the
+PNP on LX and VOUT the whole 60 mV deck ran through at its first settings,
+but the 100 mV deck still stopped at 821.186 us, and ran through with
+rshunt at 1e12 and with gmin at 1e-11. The PNP now sits on LX and VOUT,
+and gmin at 1e-11 is a third solver setting. The 40-cycle run at 200 mV at
+ff, 1.08 V, 70 C (make crossings) had stopped the same way, in both
+settings. The cause inside the PNP model is not found.
+
 3. Timing blocks
 ================
 

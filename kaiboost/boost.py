@@ -41,10 +41,10 @@ BAND_V        = 0.15      # lowest open-circuit voltage of the 200 mV band
 STORED_SHARE = {"typical": 0.89, "slow_cold": 0.89, "fast_hot": 0.81}
 
 
-# Solver settings of the converter run, the second tried only after the
-# first loses the time step (doc/failures.rst, 2.13)
+# Solver settings of the converter run, each tried only after the one
+# before loses the time step (doc/failures.rst, 2.13 and 2.21)
 TOLERANCES = ".option reltol=1e-3 chgtol=1e-15"
-CONVERTER_OPTIONS = ["", "rshunt=1e12"]
+CONVERTER_OPTIONS = ["", "rshunt=1e12", "gmin=1e-11"]
 
 # Solver settings of the logic's energy run, tried in turn
 LOGIC_OPTIONS = ["", "rshunt=1e12", "method=trap", "reltol=1e-3"]
@@ -385,8 +385,8 @@ def figures(run, waves, load, logic_uw):
 def simulate(run):
     compile_logic(run.folder)
     logic_uw, logic_seconds = logic_power_uw(run)
-    # A run that loses the time step is repeated once with the next settings,
-    # and fails after that, so every run has a bounded time.
+    # A run that loses the time step is repeated with the next settings, and
+    # fails after the last, so every run has a bounded time.
     load = load_ohm(run.voc, run.vdd, run.corner)
     _, seconds, attempt, _ = _spice_in_turn(run.folder, "converter", lambda options: deck(run, options)[0],
                                             CONVERTER_OPTIONS)

@@ -11,6 +11,7 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parents[1]
 CONFIG = "signoff/crossings.toml"
 RECORD = ROOT / "doc/crossings.rst"
+DESIGN = ["cells", "spice", "benches", "layout", "kaiboost", "rtl", "signoff", "Makefile"]
 CORNERS = ["typical", "slow_cold", "fast_hot", "ff_low_hot", "ss_low_hot", "ff_high_cold", "passives_wcs", "passives_bcs"]
 
 # Figures shown for each bench; every printed figure stays in its log
@@ -110,7 +111,7 @@ def table(bench, found, names=None, corners=None):
 
 def commit():
     result = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=ROOT, capture_output=True, text=True)
-    dirty = subprocess.run(["git", "status", "--porcelain", "--untracked-files=no"], cwd=ROOT,
+    dirty = subprocess.run(["git", "status", "--porcelain", "--untracked-files=no", "--", *DESIGN], cwd=ROOT,
                            capture_output=True, text=True).stdout.strip()
     return result.stdout.strip() + (" with uncommitted changes" if dirty else "")
 
@@ -120,23 +121,26 @@ def main():
     parser.add_argument("benches", nargs="*", default=list(FIGURES))
     parser.add_argument("-j", "--cores", type=int, default=2)
     parser.add_argument("--converter", action="store_true", help="also the whole-converter cases")
+    parser.add_argument("--no-benches", action="store_true", help="the whole-converter cases alone")
     arguments = parser.parse_args()
 
     # each bench's section is kept, so that benches can be rerun one at a time
     sections = ROOT / "build/crossings"
     missing = 0
-    for bench in arguments.benches:
+    for bench in [] if arguments.no_benches else arguments.benches:
+        source = commit()
         found = run(bench, arguments.cores)
         missing += sum(corner not in found for corner in CORNERS)
         lines = [bench, "-" * len(bench), "",
-                 f"The figures of the {bench} bench, run on commit {commit()}, are listed below.", ""]
+                 f"The figures of the {bench} bench, run on commit {source}, are listed below.", ""]
         (sections / f"{bench}.section").write_text("\n".join(lines + table(bench, found) + [""]))
         print(f"crossings: {bench} ran at {len(found)} of {len(CORNERS)} corners")
 
     if arguments.converter:
+        source = commit()
         found = converter(arguments.cores)
         lines = ["boost", "-----", "",
-                 f"The whole converter ran at 200 mV for 40 cycles on commit {commit()} in the cases below "
+                 f"The whole converter ran at 200 mV for 40 cycles on commit {source} in the cases below "
                  "(`signoff sim signoff/crossings.toml boost --corner C --at voc=0.2 --at cycles=40`, with "
                  "--at trim=3 for the trim one step short).", ""]
         lines += table("boost", {label: figures for label, figures in found.items() if figures},

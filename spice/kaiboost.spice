@@ -34,8 +34,12 @@ Rswp_vout swp_vout VOUT     67m
 * The pFET drain in its n-well is the emitter of the vertical PNP, whose
 * collector is the substrate. The MOS model alone would send all of the
 * drain-well diode current to VOUT. Area and perimeter are those of the
-* 176 drain stripes of the drawn power_pfet (5 um by 0.38 um each).
-Xpnp VSS swp_vout swp_lx pnpMPA a=334p p=1894u
+* 176 drain stripes of the drawn power_pfet (5 um by 0.38 um each). The
+* PNP sits on LX and VOUT, outside the 68 and 67 mOhm of the pFET's metal,
+* which drop well under a millivolt at its current, because on the inner
+* nodes the fast_hot runs at 60 and 100 mV lost the time step at the nFET
+* turn-off (doc/failures.rst, 2.21).
+Xpnp VSS VOUT LX pnpMPA a=334p p=1894u
 
 * ---------------------------------------------------------------------------
 * Damped supply decoupling

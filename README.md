@@ -23,62 +23,75 @@ The power stage and the comparator are drawn: power_nfet, power_pfet, driver_n, 
 
 ## Results
 
-Every figure below is from the schematics (no block is drawn yet) and names the run that made it. The full list of what is unmet or not built is signoff/pending.
+Every figure below names the run that made it, and says whether it comes from a schematic or from an extracted layout. The full list of what is unmet or not built is signoff/pending.
 
-The whole-converter figures come from the boost runs of `signoff run signoff/kaiboost.toml` in a clean clone of this repository through `.ci/run` (commit c80065b, 8 cores), with every leaf as transistors and the calibration logic in Icarus through d_cosim. The block figures come from `signoff sim signoff/kaiboost.toml BENCH --corner C`.
+The whole-converter figures come from the boost runs of `signoff run signoff/kaiboost.toml` in a clean clone of this repository through `.ci/run` (commit 754cd69, 8 cores), with the calibration logic in Icarus through d_cosim. These runs are extracted: power_nfet, power_pfet, driver_n, driver_p and the comparator are simulated from their merged extractions with the switches' metal in the top, and the one-shot, ladder, dead time and bias from their schematics.
 
 The converter figures at 200 mV open circuit and 40 cycles are listed below for the three corners.
 
 | Figure | typical | slow_cold | fast_hot |
 |---|---|---|---|
-| efficiency | 89.15% | 89.40% | 80.16% |
-| net storage power | 17.82 uW | 17.84 uW | 16.02 uW |
-| residual after calibration (at code 16 before) | 1.91% (9.38%) | 1.69% (4.17%) | 1.71% (28.4%) |
-| cycles to settle, dither | 4, 1 LSB | 22, 1 LSB | 11, 1 LSB |
-| codes of the dither | 11 and 12 | 20 and 21 | 4 and 5 |
-| control and gate drive (logic share) | 0.598 uW (0.019 uW) | 0.419 uW (0.009 uW) | 1.545 uW (0.311 uW) |
-| rail drift over the run | -0.33 mV | -0.68 mV | -0.38 mV |
-| highest V(LX), time above 1.65 V a cycle | 1.73 V, 0.18 ns | 1.70 V, 0.32 ns | 1.40 V, 0 ns |
-| CPU time of the run, a cycle | 870 s, 21.0 s | 962 s, 23.3 s | 735 s, 17.7 s |
+| efficiency | 89.28% | 88.67% | 80.94% |
+| net storage power | 17.84 uW | 17.62 uW | 15.91 uW |
+| residual after calibration (at code 16 before) | 3.18% (4.67%) | 4.27% (8.56%) | 2.78% (22.0%) |
+| cycles to settle, dither | 2, 1 LSB | 14, 1 LSB | 11, 1 LSB |
+| code at the end of the run | 13 | 15 | 11 |
+| control and gate drive (logic share) | 0.483 uW (0.019 uW) | 0.335 uW (0.009 uW) | 1.318 uW (0.311 uW) |
+| rail drift over the run | -0.34 mV | -0.12 mV | -1.20 mV |
+| highest V(LX), time above 1.65 V a cycle | 1.61 V, 0 ns | 1.69 V, 0.25 ns | 1.44 V, 0 ns |
+| CPU time of the run, a cycle | 727 s, 17.5 s | 807 s, 19.5 s | 637 s, 15.3 s |
 
 The figures at low input and over mismatch are listed below.
 
 | Figure | typical | slow_cold | fast_hot |
 |---|---|---|---|
-| net charge, 100 mV, 24 cycles | +141.7 pC a cycle | +177.7 pC | +39.4 pC |
-| efficiency, 100 mV | 68.1% | 77.2% | 20.9% |
-| code at 100 mV after 16 cycles | 0 and 1 | 0 and 1 | 0 and 1 |
-| net charge, 60 mV, 24 cycles (stretch) | +42.7 pC a cycle | +57.8 pC | -35.0 pC |
-| residual over 10 mismatch samples, 16 cycles | 1.49 to 2.90% in eight, 4.92% and 23.8% in two | | |
+| net charge, 100 mV, 24 cycles | +152.4 pC a cycle | +179.9 pC | FH100Q |
+| efficiency, 100 mV | 73.3% | 77.9% | FH100E |
+| code at 100 mV at the end of the run | 1 | 1 | FH100C |
+| net charge, 60 mV, 24 cycles (stretch) | +34.9 pC a cycle | +50.9 pC | FH60Q |
+| residual over 10 mismatch samples, 16 cycles | 1.97 to 3.84% | | |
 
-At 100 and 60 mV the code runs down to 0 and the residual stays at 28 to 76%, because the zero-current point there lies at or below code 0. In mismatch sample 5 the zero-current code lies below code 1, so the code has not arrived by cycle 15 (signoff/pending). Every run above finished at its first solver settings.
+At 100 and 60 mV the code runs down to 0 or 1 and the residual stays at 34 to 46%, because the zero-current point there lies below code 1 or under code 0 (signoff/pending, low_input_code_range). Over the 10 mismatch samples the efficiency is 88.3 to 89.3% and the code ends at 11 to 15. Every run above finished at its first solver settings.
 
-The commutation bench runs the whole top on the converter's board for six cycles at the fixed codes 2, 6, 10, 13, 16 and 22, with no calibration logic. For each code it prints the residual at pFET turn-off, the turn-off error in ns (positive while current still flows forward), EARLY and DONE before the falling clock edge, the switch overlap, the VDDC dip at turn-off and the highest V(LX). A decision counts as wrong where the residual exceeds 3% of the peak and EARLY disagrees with the current's sign, and the row commutation_decisions allows none.
+The commutation bench runs the whole top on the converter's board for six cycles at the fixed codes 2, 6, 10, 13, 16 and 22, with no calibration logic, on the same merged extractions. For each code it prints the residual at pFET turn-off, the turn-off error in ns (positive while current still flows forward), EARLY and DONE before the falling clock edge, the switch overlap, the VDDC dip at turn-off and the highest V(LX). A decision counts as wrong where the residual exceeds 3% of the peak and EARLY disagrees with the current's sign, and the row commutation_decisions allows none. The figures of the same signoff run are listed below.
 
 | Figure | typical | slow_cold | fast_hot |
 |---|---|---|---|
 | wrong decisions | 0 | 0 | 0 |
-| residual at codes 2, 6, 10, 13, 16, 22 | 17.0, 9.0, 1.1, -5.1, -10.5, -22.7% | 27.5, 20.9, 14.5, 9.9, 5.3, -4.8% | 1.2, -7.7, -16.2, -22.9, -29.5, -42.6% |
-| zero-current code | 10.5 | 19.2 | 2.5 |
-| switch overlap, VDDC dip at pFET turn-off | 0 ns, 25.8 mV | 0 ns, 15.2 mV | 0 ns, 39.3 mV |
-| highest V(LX), time above 1.65 V a cycle | 1.72 V, 0.17 ns | 1.69 V, 0.30 ns | 1.39 V, 0 ns |
+| residual at codes 2, 6, 10, 13, 16, 22 | 21.6, 13.8, 6.1, -0.1, -5.5, -17.6% | 31.9, 23.8, 15.7, 9.6, 3.5, -8.6% | 7.3, 0.4, -6.5, -11.6, -15.8, -27.0% |
+| zero-current code | 13.0 | 17.7 | 6.2 |
+| switch overlap, VDDC dip at pFET turn-off | 0 ns, 26.1 mV | 0 ns, 15.7 mV | 0 ns, 39.6 mV |
+| highest V(LX), time above 1.65 V a cycle | 1.59 V, 0 ns | 1.68 V, 0.27 ns | 1.52 V, 0 ns |
 
-The block figures are listed below.
+The drawn blocks' own rows, from `signoff run signoff/CELL.toml` in the same CI run on Magic's extraction, are listed below. Each passed drc in the kit's deck and lvs, and the dropped well tap planted in the pFET layout script was caught by lvs.
+
+| Block | Row | typical | slow_cold | fast_hot | Area, wiring |
+|---|---|---|---|---|---|
+| power_nfet | on-resistance with metal (at most 300 mOhm) | 251.0 mOhm | 279.7 mOhm | 250.1 mOhm | 6505 um2, 1503 fF |
+| power_pfet | on-resistance with metal (at most 3000 mOhm) | 2136 mOhm | 2487 mOhm | 1873 mOhm | 2964 um2, 562 fF |
+| driver_n | slower GN edge into the drawn switch (at most 1.5 ns) | 0.726 ns | 0.966 ns | 0.572 ns | 368 um2, 40 fF |
+| driver_p | slower GP edge into the drawn switch (at most 1.5 ns) | 0.678 ns | 0.914 ns | 0.540 ns | 183 um2, 17 fF |
+| comparator | offset sigma over 10 samples (at most 5 mV) | 1.34 mV | | | 8893 um2, 452 fF |
+
+The metal of the drawn switches in the top is 28 and 24 mOhm on LX and VSS for the nFET and 68 and 67 mOhm on LX and VOUT for the pFET, computed from the layouts' geometry and the kit's sheet and cut resistances (`python3 -m kaiboost.metal` and doc/failures.rst, 5.2). Pictures of the five layouts are doc/layout_*.png, written by kaiboost/layout_png.py (`make pictures`).
+
+The block figures are listed below. Those marked crossings come from `make crossings` and are recorded in full, for the three corners and five crossed corners, in doc/crossings.rst.
 
 | Figure | Value | Run |
 |---|---|---|
-| tauN at the middle trim code | 1353.6 ns; 725 to 1852 ns over trim codes 0 to 7 | oneshot, typical, schematic |
-| ladder tauP at codes 0, 1, 16, 28, 31 | 47.7, 91.4, 128.9, 159.0, 352.7 ns | ladder, typical, schematic |
-| ladder fine step, worst step error | 2.50 ns (tauP / tauN 0.00185), 0.0097 LSB | ladder, typical, schematic |
-| ladder tauP / tauN at codes 0, 1, 28, 31 | 0.0353, 0.0676, 0.1175, 0.2607 | ladder, typical, schematic |
-| comparator offset | 3.42 mV sigma over 10 samples | comparator, typical, schematic |
-| comparator decision, 10 mV | 2.61 / 3.84 / 2.22 ns | comparator, typical / slow_cold / fast_hot, schematic |
-| dead time, gate to gate | 1.33 / 1.89 / 1.08 ns | deadtime, typical / slow_cold / fast_hot, schematic |
-| switch on-resistance | 144 mOhm (nFET), 1.94 Ohm (pFET) | switches, typical, schematic |
-| pFET off current | 16.4 nA, 612 nA | switches, typical, fast_hot, schematic |
-| bias start-up | 100% of the forced current | startup, typical / slow_cold / fast_hot, in the same signoff run |
-| bias loop phase margin | 61.3 / 61.1 / 62.7 degrees, unity gain at 96 / 110 / 87 kHz | bias_loop, typical / slow_cold / fast_hot, schematic |
-| power-up with the ramp forced full | NON and PON under 1.3 mV through a rising clock edge before RDY, first nFET pulse 0.41 period after RDY | powerup, typical, schematic |
+| tauN at the middle trim code | 1364 / 1481 / 1204 ns; 798 to 1807 ns over trim codes 0 to 7 at typical | oneshot, typical / slow_cold / fast_hot, schematic, crossings |
+| ladder tauP / tauN at codes 0, 1, 16, 28, 31 | 0.0390, 0.0602, 0.0848, 0.1045, 0.2317 | ladder, typical, schematic, crossings |
+| ladder fine step, worst step error | tauP / tauN 0.00164, 0.012 / 0.023 / 0.039 LSB | ladder, typical / slow_cold / fast_hot, crossings |
+| ladder over mismatch | ratio at code 16 0.0825 to 0.0871 (sigma 1.84%), tauN sigma 2.0% | ladder, typical, 10 samples, schematic (signoff sim --samples 10) |
+| bias charge current over mismatch | 494.2 nA mean, sigma 1.74% | bias, typical, 10 samples, schematic (signoff sim --samples 10) |
+| comparator offset | 1.34 / 1.19 / 1.56 mV sigma, 1.40 mV at ff 1.32 V 0 C | comparator's offset bench, 10 samples each, extracted (signoff sim signoff/comparator.toml) |
+| comparator decision, 10 mV | 4.48 / 6.85 / 3.37 ns | comparator, typical / slow_cold / fast_hot, extracted, crossings |
+| dead time, gate to gate | 1.34 / 1.90 / 1.09 ns | deadtime, typical / slow_cold / fast_hot, schematic, crossings |
+| switch on-resistance without metal | 144 mOhm (nFET), 1.94 Ohm (pFET) | switches, typical, merged extraction, crossings |
+| pFET off current | 15.8 nA, 609 nA | switches, typical, fast_hot, merged extraction, crossings |
+| bias start-up | 100% of the forced current | startup, typical / slow_cold / fast_hot, same signoff run |
+| bias loop phase margin | 73.8 / 73.8 / 75.3 degrees, unity gain at 46 / 49 / 39 kHz | bias_loop, typical / slow_cold / fast_hot, same signoff run |
+| power-up with the ramp forced full | NON and PON under 1.3 mV through a rising clock edge before RDY, first nFET pulse 0.41 period after RDY | powerup, typical, schematic, crossings |
 
 ## Use
 
