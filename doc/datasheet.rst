@@ -91,40 +91,55 @@ cycle.
 4. Performance
 ==============
 
-The figures below are from the schematics, with every block at transistor
-level and the calibration logic in Icarus. No block is drawn, so no figure
-is from an extracted layout. The converter figures come from the boost runs
-of ``signoff run signoff/kaiboost.toml`` (commit c80065b), at 200 mV open circuit
-and 40 cycles unless stated. The table gives typical, slow_cold and
-fast_hot in that order.
+The converter figures below come from the boost runs of ``signoff run
+signoff/kaiboost.toml`` through ``.ci/run`` on commit 23cd8d3, at 200 mV open
+circuit and 40 cycles unless stated, with the calibration logic in Icarus.
+power_nfet, power_pfet, driver_n, driver_p and the comparator are simulated
+from their merged layout extractions with the switches' metal in series,
+and the one-shot, ladder, dead time and bias from their schematics. The
+table gives typical, slow_cold and fast_hot in that order.
 
 ============================================ ===================== ===================== =====================
 Figure                                       typical               slow_cold             fast_hot
 ============================================ ===================== ===================== =====================
-efficiency                                   89.15%                89.40%                80.16%
-net storage power                            17.82 uW              17.84 uW              16.02 uW
-residual after calibration                   1.91%                 1.69%                 1.71%
-residual at code 16, before calibration      9.38%                 4.17%                 28.4%
-cycles to settle, dither                     4, 1 LSB              22, 1 LSB             11, 1 LSB
-control and gate drive                       0.598 uW              0.419 uW              1.545 uW
+efficiency                                   89.28%                88.67%                80.94%
+net storage power                            17.84 uW              17.62 uW              15.91 uW
+residual after calibration                   3.17%                 4.27%                 2.78%
+residual at code 16, before calibration      4.67%                 8.56%                 22.0%
+cycles to settle, dither                     2, 1 LSB              14, 1 LSB             11, 1 LSB
+control and gate drive                       0.483 uW              0.335 uW              1.318 uW
 of which calibration logic                   0.019 uW              0.009 uW              0.311 uW
-highest V(LX)                                1.73 V                1.70 V                1.40 V
-time above 1.65 V a cycle                    0.18 ns               0.32 ns               0 ns
-net charge, 100 mV, 24 cycles                +141.7 pC             +177.7 pC             +39.4 pC
-net charge, 60 mV, 24 cycles                 +42.7 pC              +57.8 pC              -35.0 pC
-tauN, middle trim code                       1353.6 ns
+highest V(LX)                                1.61 V                1.69 V                1.44 V
+time above 1.65 V a cycle                    0 ns                  0.25 ns               0 ns
+net charge, 100 mV, 24 cycles                +152.4 pC             +179.9 pC             +64.4 pC
+net charge, 60 mV, 24 cycles                 +34.9 pC              +50.9 pC              -40.3 pC
+tauN, middle trim code                       1364 ns               1481 ns               1204 ns
 ============================================ ===================== ===================== =====================
 
-The residual after calibration over 10 mismatch samples at typical is 1.49
-to 2.90% in eight samples and 4.92% and 23.8% in the other two, whose
-zero-current codes lie near or below code 1 (signoff/pending). The tauN
-figure comes from the oneshot bench at typical. The highest V(LX) is quoted
-with the kit's pnpMPA on the pFET drain, which counts the drain junction a
-second time; without its capacitance the first build's highest V(LX) was
-34 mV higher.
+The residual after calibration over 10 mismatch samples at typical is 1.77
+to 3.84% in the same run. The tauN figures come from the oneshot bench
+(doc/crossings.rst). tauN follows the rail and the rhigh resistance, so at
+ff, 1.08 V, 70 C it is 26% short and the residual after calibration there
+is 25.1% with the code in its coarse steps (doc/crossings.rst). The highest
+V(LX) is quoted with the kit's pnpMPA on the pFET drain, which counts the
+drain junction a second time.
 
-The block figures come from ``signoff sim signoff/kaiboost.toml BENCH``
-runs and are listed in the README with their runs.
+The drawn blocks meet their own rows on Magic's extraction (``signoff run
+signoff/CELL.toml`` in the same CI run), as listed below.
+
+========== ================================ ============ ============ ============
+Block      Row                              typical      slow_cold    fast_hot
+========== ================================ ============ ============ ============
+power_nfet on-resistance with metal          251.0 mOhm   279.7 mOhm   250.1 mOhm
+power_pfet on-resistance with metal          2136 mOhm    2487 mOhm    1873 mOhm
+driver_n   slower GN edge                    0.726 ns     0.966 ns     0.572 ns
+driver_p   slower GP edge                    0.678 ns     0.914 ns     0.540 ns
+comparator offset sigma, 10 samples          1.34 mV      1.19 mV      1.56 mV
+========== ================================ ============ ============ ============
+
+The comparator's offset at slow_cold and fast_hot comes from ``signoff sim
+signoff/comparator.toml offset --samples 10`` at those corners. The other
+block figures are listed in the README with their runs.
 
 5. Porting note
 ===============

@@ -31,7 +31,10 @@ signoff/kaiboost.toml on schematics, at the corner named.
      - tauN within 10% of 1.35 us at the middle trim code at every corner,
        and the fine segment of the code map spans tauP / tauN of 0.07 to
        0.115.
-     - oneshot bench at every trim code (tauN 1353.6 ns at the middle trim, 725 to 1852 ns over the eight codes, typical; the other corners are not run on the present one-shot and are listed in signoff/pending)
+     - oneshot bench at every trim code and corner (tauN at the middle trim
+       1364 / 1481 / 1204 ns at typical / slow_cold / fast_hot, 798 to 1807
+       ns over the eight codes at typical, doc/crossings.rst); not within
+       10% at fast_hot and the crossed corners (tauN_follows_rail)
    * - R2
      - A minimum input pair has 39 mV offset sigma, about 8% residual in the
        worst of 10 seeds, and the pFET's gate kick outweighs the ring at a
@@ -39,7 +42,9 @@ signoff/kaiboost.toml on schematics, at the corner named.
      - high
      - Offset sigma at most 5 mV, strobe 2 ns after the pFET gate, residual
        budgeted as LSB, half the strobe delay, offset and step error.
-     - comparator bench over 10 seeds; residual_mismatch (offset sigma 3.42 mV over 10 samples, decision 2.61 ns at 10 mV, typical; residual_mismatch 1.49 to 2.90% in eight samples, 4.92% and 23.8% in two, signoff run of commit c80065b, pending)
+     - offset row of the drawn comparator and residual_mismatch (offset
+       1.34 mV sigma over 10 samples, extracted; residual_mismatch 1.77 to
+       3.84% over 10 samples, signoff run of commit 23cd8d3)
    * - R3
      - The logic runs in Icarus, so its power never leaves the storage
        capacitor in simulation.
@@ -56,7 +61,9 @@ signoff/kaiboost.toml on schematics, at the corner named.
      - pFET leakage budget 0.8 uW at ff, 1.32 V, 70 C, met by width and
        length in the sizing tool.
      - switch bench off current at fast_hot; net_charge_100mv at fast_hot
-       (pFET off current 612 nA at fast_hot against 630 nA; net_charge_100mv +141.7 / +177.7 / +39.4 pC a cycle at typical / slow_cold / fast_hot, signoff run of commit c80065b)
+       (pFET off current 609 nA at fast_hot against 630 nA;
+       net_charge_100mv +152.4 / +179.9 / +64.4 pC a cycle at typical /
+       slow_cold / fast_hot, signoff run of commit 23cd8d3)
    * - R5
      - With the code pinned at 31 at 400 mV, the pFET drain-well junction
        conducts for tens of ns, X reaches 2 V and half of the current goes
@@ -65,7 +72,9 @@ signoff/kaiboost.toml on schematics, at the corner named.
      - A kit pnpMPA on LX, VOUT and VSS in the top, a code map reaching 0.26,
        dead time 1 to 2 ns, and the boost bench prints the highest and lowest
        V(LX) and the time above 1.65 V a cycle.
-     - lx_max_v, lx_min_v and lx_above_ns of every boost run (1.73 / 1.70 / 1.40 V and 0.18 / 0.32 / 0 ns a cycle at 200 mV, signoff run of commit c80065b; 400 mV is not run)
+     - lx_max_v, lx_min_v and lx_above_ns of every boost run (1.61 / 1.69 /
+       1.44 V and 0 / 0.25 / 0 ns a cycle at 200 mV, signoff run of commit 23cd8d3; 400 mV is not
+       run)
    * - R6
      - A one-shot that powers up busy, or a decision that never resolves,
        stops every later cycle or steps the code on a stale decision.
@@ -74,14 +83,17 @@ signoff/kaiboost.toml on schematics, at the corner named.
        interlock, DONE only on a resolved decision, code steps only with
        DONE.
      - powerup bench; comparator bench at INP = INN; deadtime bench under a
-       NON glitch (first NON pulse 0.41 period after RDY with the ramp forced full; done_equal = 0; overlap 0 ns at every corner)
+       NON glitch (first NON pulse 0.41 period after RDY with the ramp
+       forced full; overlap 0 ns at every corner; done_equal is 1 on the
+       drawn comparator, comparator_held_code)
    * - R7
      - 16 uW into 1 uF raises the rail 30 mV over 40 cycles, which moves
        tauP by 1.4 LSB.
      - high
      - A load across the storage sized by Voc, counted in the net storage
        power.
-     - rail_drift_mv of every boost run (-0.33 / -0.68 / -0.38 mV at 200 mV, signoff run of commit c80065b)
+     - rail_drift_mv of every boost run (-0.34 / -0.12 / -1.20 mV at 200
+       mV, signoff run of commit 23cd8d3)
    * - R8
      - A 3 ns LSB at 10 to 50 nA is 51 to 254 aF, below the smallest MIM
        unit.
@@ -89,14 +101,17 @@ signoff/kaiboost.toml on schematics, at the corner named.
      - One-shot and ladder run from a 0.4 to 1 uA mirror while active, so
        one LSB is one drawn unit capacitor, in a tapped chain with a 32:1
        select.
-     - ladder bench over 32 codes (single-ramp ladder, fine step 2.50 ns, worst step 0.0097 LSB, typical; the 10 seeds are not run and are listed in signoff/pending)
+     - ladder bench over 32 codes (tauP / tauN step 0.00164, worst step
+       0.012 LSB at typical; ratio at code 16 0.0825 to 0.0871 over 10
+       samples)
    * - R9
      - 24 whole-converter runs at 8 minutes each, and ngspice capping the
        step at the print step.
      - medium
      - An explicit maximum step in every converter run, 40 cycles only
        where calibration timing is judged.
-     - cpu_s of every boost run (870 s for 40 cycles at typical, about 3.6 times the plan's 4 minutes; see D2)
+     - cpu_s of every boost run (714 s for 40 cycles at typical, signoff run of commit 23cd8d3;
+       see D2)
 
 2. Second review
 ================
@@ -134,8 +149,9 @@ while its part is not built.
      - high
      - The drawn switches' metal resistance, from geometry and sheet
        resistance, in series with LX, VSS and VOUT in the extracted runs.
-     - not built yet: no switch is drawn (signoff/pending,
-       switch_metal_resistance)
+     - 28 and 24 mOhm on LX and VSS of the nFET and 68 and 67 mOhm on LX
+       and VOUT of the pFET in the top, from the layouts' geometry; Magic's
+       rc extraction reads about twice as much (doc/failures.rst, 5.2)
    * - S4
      - Net charge at 100 mV counts the storage alone, while the logic takes
        about 11 pC a cycle at fast_hot.
@@ -165,41 +181,51 @@ with a failing case. Rows marked open stand in signoff/pending.
        outside the time grid, and Newton failed on the one-shot's ramp.
      - high
      - The run ends where its last window ends.
-     - tests/test_boost.py; every boost run of the signoff run of commit c80065b finished, at the three corners and in the ten mismatch samples
+     - tests/test_boost.py; every boost run of the signoff run of commit 23cd8d3 finished, the
+       100 mV run at fast_hot at its second solver setting
    * - D2
      - A converter cycle cost about 80 CPU s at typical, 325 of its 576
        transistors in the ladder.
      - high
-     - A single-ramp ladder of 44 transistors, a coarse grid along the
-       one-shot's ramp, the comparator fault on the short commutation bench.
-       trtol stays at 1 (doc/failures.rst, 2.13).
-     - cpu_per_cycle_s: 21.0 / 23.3 / 17.7 s at typical / slow_cold / fast_hot, 40 cycles, signoff run of commit c80065b; 5% over the 20 s budget at typical (converter_cycle_cost)
+     - A single-ramp ladder of 43 transistors, a coarse grid along the
+       one-shot's ramp, the logic's pins as their load, the comparator
+       fault on the short commutation bench. trtol stays at 1
+       (doc/failures.rst, 2.13, 2.18 and 2.19).
+     - cpu_per_cycle_s: 17.1 / 19.5 / 15.4 s at typical / slow_cold /
+       fast_hot, 40 cycles, signoff run of commit 23cd8d3
    * - D3
      - tauN follows the rail, 12% short at ff, 1.08 V, 70 C.
      - high
      - A trip against a bias-derived reference shared with the ladder.
-     - open (tauN_follows_rail)
+     - open (tauN_follows_rail): tauN 1007 ns at ff, 1.08 V, 70 C, where
+       the 40-cycle run calibrates to code 29 with 25.1% residual
+       (converter_ff_low_hot, doc/crossings.rst)
    * - D4
      - The comparator's preamplifier is in triode at a common mode at the
        rail.
      - medium
      - An input stage made for the rail.
-     - open (comparator_input_stage)
+     - common-gate pFET input stage; offset 1.34 / 1.19 / 1.56 mV sigma at
+       typical / slow_cold / fast_hot and 1.40 mV at ff, 1.32 V, 0 C
+       (extracted, 10 samples); 10 mV decision 6.85 ns at slow_cold, over
+       the plan's 5 ns (comparator_decision_slow_cold)
    * - D5
      - The ladder's fine step was a difference of junction charges, 1.2 to
        3.8 ns.
      - high
      - One ramp whose capacitance the code selects from drawn MIM units, a
        1 pF MIM on its bias gate line, the one-shot's kind of mirror and trip.
-     - ladder bench: fine step 2.50 / 2.37 / 2.53 ns and worst step 0.010 /
-       0.013 / 0.034 LSB at typical / slow_cold / fast_hot; mismatch open
-       (ladder_mismatch)
+     - ladder bench: tauP / tauN step 0.00164 and worst step 0.012 / 0.023
+       / 0.039 LSB at typical / slow_cold / fast_hot; ratio at code 16
+       sigma 1.84% over 10 samples; zero-current code 12.9 / 17.7 / 6.3
+       (commutation, 3 LSB or more inside the fine segment)
    * - D6
      - No bench drove node X with real inductor current.
      - medium to high
      - The commutation bench runs the top on its board at fixed codes and
        counts wrong decisions; the comparator fault aims at its row.
-     - commutation_decisions: 0 wrong decisions at every corner, signoff run of commit c80065b; the fault comparator_inputs_exchanged aims at this row
+     - commutation_decisions: 0 wrong decisions at every corner, signoff run of commit 23cd8d3;
+       the fault comparator_inputs_exchanged aims at this row
    * - D7
      - RDY was high 1 ns into the power-up bench, so its gating was never
        exercised.
@@ -212,13 +238,13 @@ with a failing case. Rows marked open stand in signoff/pending.
        rhigh mismatch.
      - low
      - Figures taken as the benches print them.
-     - the README and datasheet figures of this build name their runs; note
-       4.2 corrected
+     - the README and datasheet figures name their runs; note 4.2
+       corrected
    * - D9
      - The schematics are generated grids of labels.
      - medium
      - Schematics drawn with wires as the source.
-     - ladder_p is drawn; the other leaves are open (schematics_drawn)
+     - every leaf is drawn with wires and cells/generate is removed
    * - D10
      - The pnpMPA counts the pFET drain junction twice.
      - low
@@ -229,19 +255,20 @@ with a failing case. Rows marked open stand in signoff/pending.
        the dither band walked.
      - medium
      - The load holds the power stored at each corner.
-     - rail_drift_mv: -0.33 / -0.68 / -0.38 mV at typical / slow_cold / fast_hot, signoff run of commit c80065b
+     - rail_drift_mv: -0.34 / -0.12 / -1.20 mV at typical / slow_cold /
+       fast_hot, signoff run of commit 23cd8d3
    * - D12
      - The code map's low end missed the 100 mV point.
      - medium
-     - Code 0 at tauP / tauN = 0.035.
-     - ladder bench, typical: 0.0350; the 100 mV runs open
-       (low_input_code_range)
+     - Code 0 at tauP / tauN = 0.039, with the codes above unchanged.
+     - ladder bench, typical: 0.0390; at 100 mV the code still dithers
+       between 0 and 1 with 34 to 52% residual (low_input_code_range)
    * - D13
      - The bias core's loop stability was not shown.
      - medium
      - A bench that opens the loop at the gate of M2 with its DC path kept.
-     - bias_stability: 61.3 / 61.1 / 62.7 degrees at typical / slow_cold /
-       fast_hot
+     - bias_stability: 73.8 / 73.8 / 75.3 degrees at typical / slow_cold /
+       fast_hot, signoff run of commit 23cd8d3
 
 
 4. Review of the revised plan
@@ -276,7 +303,7 @@ plan's numbers, and the plan was fixed.
      - high
      - A ladder of 43 transistors, a sparse grid, the logic's inputs as pin
        capacitance, and a whole run timed before the cycle counts settle.
-     - cpu_per_cycle_s of the boost runs (README); each attempt in
+     - cpu_per_cycle_s 17.1 s at typical, signoff run of commit 23cd8d3; each attempt in
        doc/failures.rst, 2.12, 2.13, 2.18 and 2.19
    * - F3
      - A flat extraction of the drawn switches adds about 1,200 devices to
@@ -295,7 +322,8 @@ plan's numbers, and the plan was fixed.
      - medium
      - The load is sized for each corner as vdd squared over the power
        stored there.
-     - rail_drift_mv of every boost run (README)
+     - rail_drift_mv -0.34 / -0.12 / -1.20 mV at typical / slow_cold /
+       fast_hot, signoff run of commit 23cd8d3
    * - F5
      - A pFET follower of an input at the rail has no headroom for its
        current source.

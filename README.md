@@ -25,7 +25,7 @@ The power stage and the comparator are drawn: power_nfet, power_pfet, driver_n, 
 
 Every figure below names the run that made it, and says whether it comes from a schematic or from an extracted layout. The full list of what is unmet or not built is signoff/pending.
 
-The whole-converter figures come from the boost runs of `signoff run signoff/kaiboost.toml` in a clean clone of this repository through `.ci/run` (commit 754cd69, 8 cores), with the calibration logic in Icarus through d_cosim. These runs are extracted: power_nfet, power_pfet, driver_n, driver_p and the comparator are simulated from their merged extractions with the switches' metal in the top, and the one-shot, ladder, dead time and bias from their schematics.
+The whole-converter figures come from the boost runs of `signoff run signoff/kaiboost.toml` in a clean clone of this repository through `.ci/run` (commit 23cd8d3, 8 cores), with the calibration logic in Icarus through d_cosim. These runs are extracted: power_nfet, power_pfet, driver_n, driver_p and the comparator are simulated from their merged extractions with the switches' metal in the top, and the one-shot, ladder, dead time and bias from their schematics.
 
 The converter figures at 200 mV open circuit and 40 cycles are listed below for the three corners.
 
@@ -33,33 +33,34 @@ The converter figures at 200 mV open circuit and 40 cycles are listed below for 
 |---|---|---|---|
 | efficiency | 89.28% | 88.67% | 80.94% |
 | net storage power | 17.84 uW | 17.62 uW | 15.91 uW |
-| residual after calibration (at code 16 before) | 3.18% (4.67%) | 4.27% (8.56%) | 2.78% (22.0%) |
+| residual after calibration (at code 16 before) | 3.17% (4.67%) | 4.27% (8.56%) | 2.78% (22%) |
 | cycles to settle, dither | 2, 1 LSB | 14, 1 LSB | 11, 1 LSB |
 | code at the end of the run | 13 | 15 | 11 |
 | control and gate drive (logic share) | 0.483 uW (0.019 uW) | 0.335 uW (0.009 uW) | 1.318 uW (0.311 uW) |
 | rail drift over the run | -0.34 mV | -0.12 mV | -1.20 mV |
 | highest V(LX), time above 1.65 V a cycle | 1.61 V, 0 ns | 1.69 V, 0.25 ns | 1.44 V, 0 ns |
-| CPU time of the run, a cycle | 727 s, 17.5 s | 807 s, 19.5 s | 637 s, 15.3 s |
+| CPU time of the run, a cycle | 714 s, 17.1 s | 809 s, 19.5 s | 644 s, 15.4 s |
 
 The figures at low input and over mismatch are listed below.
 
 | Figure | typical | slow_cold | fast_hot |
 |---|---|---|---|
-| net charge, 100 mV, 24 cycles | +152.4 pC a cycle | +179.9 pC | FH100Q |
-| efficiency, 100 mV | 73.3% | 77.9% | FH100E |
-| code at 100 mV at the end of the run | 1 | 1 | FH100C |
-| net charge, 60 mV, 24 cycles (stretch) | +34.9 pC a cycle | +50.9 pC | FH60Q |
-| residual over 10 mismatch samples, 16 cycles | 1.97 to 3.84% | | |
+| net charge, 100 mV, 24 cycles | +152.4 pC a cycle | +179.9 pC | +64.4 pC |
+| efficiency, 100 mV | 73.3% | 77.9% | 35.1% |
+| code at 100 mV at the end of the run | 1 | 1 | 1 |
+| residual at 100 mV | 42.7% | 34.2% | 51.6% |
+| net charge, 60 mV, 24 cycles (stretch) | +34.9 pC a cycle | +50.9 pC | -40.3 pC |
+| residual over 10 mismatch samples, 16 cycles | 1.77 to 3.84% | | |
 
-At 100 and 60 mV the code runs down to 0 or 1 and the residual stays at 34 to 46%, because the zero-current point there lies below code 1 or under code 0 (signoff/pending, low_input_code_range). Over the 10 mismatch samples the efficiency is 88.3 to 89.3% and the code ends at 11 to 15. Every run above finished at its first solver settings.
+At 100 and 60 mV the code runs down to 0 or 1 and the residual stays at 34 to 52%, because the zero-current point there lies inside the jump from code 0 to code 1 or under code 0 (signoff/pending, low_input_code_range). The 60 mV row is a stretch goal, and at fast_hot its net charge is negative. Over the 10 mismatch samples the efficiency is 88.3 to 89.3% and the code ends at 11 to 15. Every run finished at its first solver settings except the 100 mV run at fast_hot, which lost the time step at the PNP and ran through at the second (doc/failures.rst, 2.21).
 
 The commutation bench runs the whole top on the converter's board for six cycles at the fixed codes 2, 6, 10, 13, 16 and 22, with no calibration logic, on the same merged extractions. For each code it prints the residual at pFET turn-off, the turn-off error in ns (positive while current still flows forward), EARLY and DONE before the falling clock edge, the switch overlap, the VDDC dip at turn-off and the highest V(LX). A decision counts as wrong where the residual exceeds 3% of the peak and EARLY disagrees with the current's sign, and the row commutation_decisions allows none. The figures of the same signoff run are listed below.
 
 | Figure | typical | slow_cold | fast_hot |
 |---|---|---|---|
 | wrong decisions | 0 | 0 | 0 |
-| residual at codes 2, 6, 10, 13, 16, 22 | 21.6, 13.8, 6.1, -0.1, -5.5, -17.6% | 31.9, 23.8, 15.7, 9.6, 3.5, -8.6% | 7.3, 0.4, -6.5, -11.6, -15.8, -27.0% |
-| zero-current code | 13.0 | 17.7 | 6.2 |
+| residual at codes 2, 6, 10, 13, 16, 22 | 21.6, 13.8, 6.1, -0.1, -5.5, -17.6% | 31.9, 23.8, 15.7, 9.5, 3.4, -8.6% | 7.3, 0.4, -6.5, -11.6, -15.8, -27.0% |
+| zero-current code | 12.9 | 17.7 | 6.3 |
 | switch overlap, VDDC dip at pFET turn-off | 0 ns, 26.1 mV | 0 ns, 15.7 mV | 0 ns, 39.6 mV |
 | highest V(LX), time above 1.65 V a cycle | 1.59 V, 0 ns | 1.68 V, 0.27 ns | 1.52 V, 0 ns |
 
