@@ -133,7 +133,7 @@ pictures: layout
 # ---------------------------------------------------------------------------
 
 .PHONY: crossings
-crossings: netlist
+crossings: netlist logic layout merged
 	$(PYTHON) -m kaiboost.crossings -j 2 --converter
 
 clean:
