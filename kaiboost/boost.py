@@ -211,7 +211,6 @@ def deck(run, options=""):
 {TOLERANCES} {options}
 .include {run.netlist}
 .include {ROOT / "spice/kaiboost.spice"}
-.include {STDCELLS}
 {lines}
 .control
 set num_threads=1

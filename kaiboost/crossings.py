@@ -67,13 +67,17 @@ def short(value):
         return value
 
 
-def run(bench, cores):
-    folder = ROOT / "build/crossings" / bench
-    command = ["signoff", "sim", CONFIG, bench, "--corner", ",".join(CORNERS),
-               "--out", str(folder), "-j", str(cores)]
+def simulate(command, folder, log):
+    """One signoff sim into its own folder, its output kept beside it."""
     result = subprocess.run(command, cwd=ROOT, capture_output=True, text=True)
     folder.mkdir(parents=True, exist_ok=True)
-    (folder.parent / f"{bench}.log").write_text(result.stdout + result.stderr)
+    log.write_text(result.stdout + result.stderr)
+
+
+def run(bench, cores):
+    folder = ROOT / "build/crossings" / bench
+    simulate(["signoff", "sim", CONFIG, bench, "--corner", ",".join(CORNERS), "--out", str(folder),
+              "-j", str(cores)], folder, folder.parent / f"{bench}.log")
     return parse(folder, bench)
 
 
@@ -86,9 +90,7 @@ def converter(cores):
         command = ["signoff", "sim", CONFIG, "boost", "--corner", corner, "--samples", "0",
                    "--at", "voc=0.2", "--at", "cycles=40", "--out", str(folder), "-j", str(cores)]
         command += [argument for name, value in settings.items() for argument in ("--at", f"{name}={value}")]
-        result = subprocess.run(command, cwd=ROOT, capture_output=True, text=True)
-        folder.mkdir(parents=True, exist_ok=True)
-        (folder.parent / f"{corner}.log").write_text(result.stdout + result.stderr)
+        simulate(command, folder, folder.parent / f"{corner}.log")
         found[label] = parse(folder, "boost").get(corner)
     return found
 
@@ -143,8 +145,7 @@ def main():
                  f"The whole converter ran at 200 mV for 40 cycles on commit {source} in the cases below "
                  "(`signoff sim signoff/crossings.toml boost --corner C --at voc=0.2 --at cycles=40`, with "
                  "--at trim=3 for the trim one step short).", ""]
-        lines += table("boost", {label: figures for label, figures in found.items() if figures},
-                       CONVERTER_FIGURES, list(found))
+        lines += table("boost", found, CONVERTER_FIGURES, list(found))
         (sections / "boost.section").write_text("\n".join(lines + [""]))
         print(f"crossings: boost ran in {sum(bool(figures) for figures in found.values())} of {len(found)} cases")
 
