@@ -44,7 +44,7 @@ T {minimum logic} 4055 292 0 0 0.18 0.18 {}
 T {Code capacitors} -160 360 0 0 0.3 0.3 {}
 T {Each fine unit is a cap_cmim of 1.285u square, one fine step.} -160 400 0 0 0.18 0.18 {}
 T {Switch fingers and plate loads scale with the bank, so an off bank is a gain error, not a step error.} -160 420 0 0 0.18 0.18 {}
-T {base, puts code 0 at the 100 mV point} 495 535 0 0 0.18 0.18 {}
+T {base, code 0 below the 60 mV point} 495 535 0 0 0.18 0.18 {}
 T {bank 0, 1 unit} 630 430 0 0 0.18 0.18 {}
 T {2 fingers, in step with the bank} 580 638 0 0 0.18 0.18 {}
 T {bank 1, 2 units} 790 430 0 0 0.18 0.18 {}
@@ -55,20 +55,23 @@ T {bank 3, 8 units} 630 730 0 0 0.18 0.18 {}
 T {16 fingers, in step with the bank} 1700 938 0 0 0.18 0.18 {}
 T {bank 4, 8 units} 630 1030 0 0 0.18 0.18 {}
 T {32 fingers, in step with the bank} 1700 1538 0 0 0.18 0.18 {}
-T {jump from code 0 to the fine segment} 495 1735 0 0 0.18 0.18 {}
-T {minimum} 775 1782 0 0 0.18 0.18 {}
-T {minimum} 975 1782 0 0 0.18 0.18 {}
-T {minimum} 1175 1782 0 0 0.18 0.18 {}
-T {minimum} 1375 1782 0 0 0.18 0.18 {}
-T {minimum} 1575 1782 0 0 0.18 0.18 {}
-T {minimum switches, any set bit grounds the plate} 760 1875 0 0 0.18 0.18 {}
 T {one coarse step, codes 29 and 31} 1935 1735 0 0 0.18 0.18 {}
 T {minimum, HI beside the plate} 2135 1782 0 0 0.18 0.18 {}
 T {minimum} 2135 1882 0 0 0.18 0.18 {}
 T {two coarse steps, codes 30 and 31} 2255 1735 0 0 0.18 0.18 {}
 T {minimum, HI beside the plate} 2455 1782 0 0 0.18 0.18 {}
 T {minimum} 2455 1882 0 0 0.18 0.18 {}
-T {Loads marked CW are estimated wire loads.} -160 1980 0 0 0.18 0.18 {}
+T {Loads marked CW are estimated wire loads.} -160 3400 0 0 0.18 0.18 {}
+T {Coarse low codes 0 to 3, steps of about 20% below the fine segment} -160 1560 0 0 0.3 0.3 {}
+T {Each jump plate is grounded once the code reaches its step, so codes 0 to 4 climb by four coarse steps.} -160 1600 0 0 0.18 0.18 {}
+T {step to code 1, set by any bit} 495 1682 0 0 0.18 0.18 {}
+T {minimum switches} 700 1840 0 0 0.18 0.18 {}
+T {step to code 2, set by bits 1 to 4} 495 2082 0 0 0.18 0.18 {}
+T {minimum switches} 700 2240 0 0 0.18 0.18 {}
+T {step to code 3, set by bits 2 to 4 or by bits 0 and 1 together} 495 2482 0 0 0.18 0.18 {}
+T {minimum switches} 700 2740 0 0 0.18 0.18 {}
+T {step to code 4, the first fine code, set by bits 2 to 4} 495 2882 0 0 0.18 0.18 {}
+T {minimum switches} 700 3040 0 0 0.18 0.18 {}
 C {ipin.sym} -560 -20 0 0 {name=p1 lab=START}
 C {ipin.sym} -560 20 0 0 {name=p2 lab=CODE0}
 C {ipin.sym} -560 60 0 0 {name=p3 lab=CODE1}
@@ -179,7 +182,7 @@ C {lab_pin.sym} 4000 330 0 1 {name=l61 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 4180 240 0 1 {name=l62 sig_type=std_logic lab=HI}
 C {capa.sym} 4100 300 0 0 {name=CW6 m=1 value=0.5f footprint=1206 device="ceramic capacitor"}
 C {lab_pin.sym} 4100 330 0 1 {name=l63 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/cap_cmim.sym} 480 490 0 0 {name=CB model=cap_cmim w=4.51u l=4.51u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 480 490 0 0 {name=CB model=cap_cmim w=2.35u l=2.35u m=1 spiceprefix=X}
 C {lab_pin.sym} 480 520 0 1 {name=l64 sig_type=std_logic lab=VSS}
 C {sg13g2_pr/cap_cmim.sym} 640 490 0 0 {name=C0 model=cap_cmim w=1.285u l=1.285u m=1 spiceprefix=X}
 C {sg13g2_pr/sg13_lv_nmos.sym} 620 590 0 0 {name=MNS0 l=0.13u w=0.3u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
@@ -237,24 +240,6 @@ C {lab_pin.sym} 1760 1520 0 1 {name=l77 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 1720 1490 0 0 {name=l78 sig_type=std_logic lab=CODE4}
 C {capa.sym} 1820 1470 0 0 {name=CW11 m=1 value=1.6f footprint=1206 device="ceramic capacitor"}
 C {lab_pin.sym} 1820 1500 0 1 {name=l79 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/cap_cmim.sym} 480 1690 0 0 {name=CJ model=cap_cmim w=4.41u l=4.41u m=1 spiceprefix=X}
-C {capa.sym} 560 1770 0 0 {name=CW12 m=1 value=0.5f footprint=1206 device="ceramic capacitor"}
-C {lab_pin.sym} 560 1800 0 1 {name=l80 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/sg13_lv_nmos.sym} 700 1790 0 0 {name=MNJ0 l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 720 1820 0 1 {name=l81 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 680 1790 0 0 {name=l82 sig_type=std_logic lab=CODE0}
-C {sg13g2_pr/sg13_lv_nmos.sym} 900 1790 0 0 {name=MNJ1 l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 920 1820 0 1 {name=l83 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 880 1790 0 0 {name=l84 sig_type=std_logic lab=CODE1}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1100 1790 0 0 {name=MNJ2 l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1120 1820 0 1 {name=l85 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 1080 1790 0 0 {name=l86 sig_type=std_logic lab=CODE2}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1300 1790 0 0 {name=MNJ3 l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1320 1820 0 1 {name=l87 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 1280 1790 0 0 {name=l88 sig_type=std_logic lab=CODE3}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1500 1790 0 0 {name=MNJ4 l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1520 1820 0 1 {name=l89 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 1480 1790 0 0 {name=l90 sig_type=std_logic lab=CODE4}
 C {sg13g2_pr/cap_cmim.sym} 1920 1690 0 0 {name=CHA model=cap_cmim w=6.28u l=6.28u m=1 spiceprefix=X}
 C {capa.sym} 2000 1770 0 0 {name=CW13 m=1 value=0.5f footprint=1206 device="ceramic capacitor"}
 C {lab_pin.sym} 2000 1800 0 1 {name=l91 sig_type=std_logic lab=VSS}
@@ -427,23 +412,6 @@ N 1600 1420 1760 1420 {lab=P4}
 N 1760 1490 1760 1520 {lab=VSS}
 N 1760 1420 1760 1460 {lab=P4}
 N 1820 1420 1820 1440 {lab=P4}
-N 480 1720 560 1720 {lab=PJ}
-N 560 1720 560 1740 {lab=PJ}
-N 720 1790 720 1820 {lab=VSS}
-N 560 1720 720 1720 {lab=PJ}
-N 720 1720 720 1760 {lab=PJ}
-N 920 1790 920 1820 {lab=VSS}
-N 720 1720 920 1720 {lab=PJ}
-N 920 1720 920 1760 {lab=PJ}
-N 1120 1790 1120 1820 {lab=VSS}
-N 920 1720 1120 1720 {lab=PJ}
-N 1120 1720 1120 1760 {lab=PJ}
-N 1320 1790 1320 1820 {lab=VSS}
-N 1120 1720 1320 1720 {lab=PJ}
-N 1320 1720 1320 1760 {lab=PJ}
-N 1520 1790 1520 1820 {lab=VSS}
-N 1320 1720 1520 1720 {lab=PJ}
-N 1520 1720 1520 1760 {lab=PJ}
 N 1920 1720 2000 1720 {lab=HA}
 N 2000 1720 2080 1720 {lab=HA}
 N 2000 1720 2000 1740 {lab=HA}
@@ -500,3 +468,131 @@ N 1920 1660 2240 1660 {lab=RAMP}
 N 340 1660 340 1730 {lab=RAMP}
 N 280 1730 340 1730 {lab=RAMP}
 N 280 1730 280 1740 {lab=RAMP}
+C {sg13g2_pr/cap_cmim.sym} 480 1690 0 0 {name=CJ1 model=cap_cmim w=2.13u l=2.13u m=1 spiceprefix=X}
+C {lab_wire.sym} 520 1720 0 0 {name=l301 sig_type=std_logic lab=J1}
+C {capa.sym} 560 1770 0 0 {name=CWJ1 m=1 value=0.5f footprint=1206 device="ceramic capacitor"}
+C {lab_pin.sym} 560 1800 0 1 {name=l302 sig_type=std_logic lab=VSS}
+C {sg13g2_pr/sg13_lv_nmos.sym} 700 1790 0 0 {name=MNJ1_0 l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 680 1790 0 0 {name=l303 sig_type=std_logic lab=CODE0}
+C {lab_pin.sym} 720 1820 0 1 {name=l304 sig_type=std_logic lab=VSS}
+C {sg13g2_pr/sg13_lv_nmos.sym} 900 1790 0 0 {name=MNJ1_1 l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 880 1790 0 0 {name=l305 sig_type=std_logic lab=CODE1}
+C {lab_pin.sym} 920 1820 0 1 {name=l306 sig_type=std_logic lab=VSS}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1100 1790 0 0 {name=MNJ1_2 l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1080 1790 0 0 {name=l307 sig_type=std_logic lab=CODE2}
+C {lab_pin.sym} 1120 1820 0 1 {name=l308 sig_type=std_logic lab=VSS}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1300 1790 0 0 {name=MNJ1_3 l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1280 1790 0 0 {name=l309 sig_type=std_logic lab=CODE3}
+C {lab_pin.sym} 1320 1820 0 1 {name=l310 sig_type=std_logic lab=VSS}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1500 1790 0 0 {name=MNJ1_4 l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1480 1790 0 0 {name=l311 sig_type=std_logic lab=CODE4}
+C {lab_pin.sym} 1520 1820 0 1 {name=l312 sig_type=std_logic lab=VSS}
+C {sg13g2_pr/cap_cmim.sym} 480 2090 0 0 {name=CJ2 model=cap_cmim w=2.57u l=2.57u m=1 spiceprefix=X}
+C {lab_wire.sym} 520 2120 0 0 {name=l313 sig_type=std_logic lab=J2}
+C {capa.sym} 560 2170 0 0 {name=CWJ2 m=1 value=0.5f footprint=1206 device="ceramic capacitor"}
+C {lab_pin.sym} 560 2200 0 1 {name=l314 sig_type=std_logic lab=VSS}
+C {sg13g2_pr/sg13_lv_nmos.sym} 700 2190 0 0 {name=MNJ2_1 l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 680 2190 0 0 {name=l315 sig_type=std_logic lab=CODE1}
+C {lab_pin.sym} 720 2220 0 1 {name=l316 sig_type=std_logic lab=VSS}
+C {sg13g2_pr/sg13_lv_nmos.sym} 900 2190 0 0 {name=MNJ2_2 l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 880 2190 0 0 {name=l317 sig_type=std_logic lab=CODE2}
+C {lab_pin.sym} 920 2220 0 1 {name=l318 sig_type=std_logic lab=VSS}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1100 2190 0 0 {name=MNJ2_3 l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1080 2190 0 0 {name=l319 sig_type=std_logic lab=CODE3}
+C {lab_pin.sym} 1120 2220 0 1 {name=l320 sig_type=std_logic lab=VSS}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1300 2190 0 0 {name=MNJ2_4 l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1280 2190 0 0 {name=l321 sig_type=std_logic lab=CODE4}
+C {lab_pin.sym} 1320 2220 0 1 {name=l322 sig_type=std_logic lab=VSS}
+C {sg13g2_pr/cap_cmim.sym} 480 2490 0 0 {name=CJ3 model=cap_cmim w=2.95u l=2.95u m=1 spiceprefix=X}
+C {lab_wire.sym} 520 2520 0 0 {name=l323 sig_type=std_logic lab=J3}
+C {capa.sym} 560 2570 0 0 {name=CWJ3 m=1 value=0.5f footprint=1206 device="ceramic capacitor"}
+C {lab_pin.sym} 560 2600 0 1 {name=l324 sig_type=std_logic lab=VSS}
+C {sg13g2_pr/sg13_lv_nmos.sym} 700 2590 0 0 {name=MNJ3_0 l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 680 2590 0 0 {name=l325 sig_type=std_logic lab=CODE0}
+C {lab_pin.sym} 720 2590 0 1 {name=l326 sig_type=std_logic lab=VSS}
+C {sg13g2_pr/sg13_lv_nmos.sym} 700 2690 0 0 {name=MNJ3_1 l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 680 2690 0 0 {name=l327 sig_type=std_logic lab=CODE1}
+C {lab_pin.sym} 720 2720 0 1 {name=l328 sig_type=std_logic lab=VSS}
+C {sg13g2_pr/sg13_lv_nmos.sym} 900 2590 0 0 {name=MNJ3_2 l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 880 2590 0 0 {name=l329 sig_type=std_logic lab=CODE2}
+C {lab_pin.sym} 920 2620 0 1 {name=l330 sig_type=std_logic lab=VSS}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1100 2590 0 0 {name=MNJ3_3 l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1080 2590 0 0 {name=l331 sig_type=std_logic lab=CODE3}
+C {lab_pin.sym} 1120 2620 0 1 {name=l332 sig_type=std_logic lab=VSS}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1300 2590 0 0 {name=MNJ3_4 l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1280 2590 0 0 {name=l333 sig_type=std_logic lab=CODE4}
+C {lab_pin.sym} 1320 2620 0 1 {name=l334 sig_type=std_logic lab=VSS}
+C {sg13g2_pr/cap_cmim.sym} 480 2890 0 0 {name=CJ4 model=cap_cmim w=3.07u l=3.07u m=1 spiceprefix=X}
+C {lab_wire.sym} 520 2920 0 0 {name=l335 sig_type=std_logic lab=J4}
+C {capa.sym} 560 2970 0 0 {name=CWJ4 m=1 value=0.5f footprint=1206 device="ceramic capacitor"}
+C {lab_pin.sym} 560 3000 0 1 {name=l336 sig_type=std_logic lab=VSS}
+C {sg13g2_pr/sg13_lv_nmos.sym} 700 2990 0 0 {name=MNJ4_2 l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 680 2990 0 0 {name=l337 sig_type=std_logic lab=CODE2}
+C {lab_pin.sym} 720 3020 0 1 {name=l338 sig_type=std_logic lab=VSS}
+C {sg13g2_pr/sg13_lv_nmos.sym} 900 2990 0 0 {name=MNJ4_3 l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 880 2990 0 0 {name=l339 sig_type=std_logic lab=CODE3}
+C {lab_pin.sym} 920 3020 0 1 {name=l340 sig_type=std_logic lab=VSS}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1100 2990 0 0 {name=MNJ4_4 l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1080 2990 0 0 {name=l341 sig_type=std_logic lab=CODE4}
+C {lab_pin.sym} 1120 3020 0 1 {name=l342 sig_type=std_logic lab=VSS}
+N 340 1730 340 2860 {lab=RAMP}
+N 480 1720 560 1720 {lab=J1}
+N 560 1720 560 1740 {lab=J1}
+N 560 1720 720 1720 {lab=J1}
+N 720 1720 720 1760 {lab=J1}
+N 720 1790 720 1820 {lab=VSS}
+N 720 1720 920 1720 {lab=J1}
+N 920 1720 920 1760 {lab=J1}
+N 920 1790 920 1820 {lab=VSS}
+N 920 1720 1120 1720 {lab=J1}
+N 1120 1720 1120 1760 {lab=J1}
+N 1120 1790 1120 1820 {lab=VSS}
+N 1120 1720 1320 1720 {lab=J1}
+N 1320 1720 1320 1760 {lab=J1}
+N 1320 1790 1320 1820 {lab=VSS}
+N 1320 1720 1520 1720 {lab=J1}
+N 1520 1720 1520 1760 {lab=J1}
+N 1520 1790 1520 1820 {lab=VSS}
+N 340 2060 480 2060 {lab=RAMP}
+N 480 2120 560 2120 {lab=J2}
+N 560 2120 560 2140 {lab=J2}
+N 560 2120 720 2120 {lab=J2}
+N 720 2120 720 2160 {lab=J2}
+N 720 2190 720 2220 {lab=VSS}
+N 720 2120 920 2120 {lab=J2}
+N 920 2120 920 2160 {lab=J2}
+N 920 2190 920 2220 {lab=VSS}
+N 920 2120 1120 2120 {lab=J2}
+N 1120 2120 1120 2160 {lab=J2}
+N 1120 2190 1120 2220 {lab=VSS}
+N 1120 2120 1320 2120 {lab=J2}
+N 1320 2120 1320 2160 {lab=J2}
+N 1320 2190 1320 2220 {lab=VSS}
+N 340 2460 480 2460 {lab=RAMP}
+N 480 2520 560 2520 {lab=J3}
+N 560 2520 560 2540 {lab=J3}
+N 560 2520 720 2520 {lab=J3}
+N 720 2520 720 2560 {lab=J3}
+N 720 2620 720 2660 {lab=J3S}
+N 720 2690 720 2720 {lab=VSS}
+N 720 2520 920 2520 {lab=J3}
+N 920 2520 920 2560 {lab=J3}
+N 920 2590 920 2620 {lab=VSS}
+N 920 2520 1120 2520 {lab=J3}
+N 1120 2520 1120 2560 {lab=J3}
+N 1120 2590 1120 2620 {lab=VSS}
+N 1120 2520 1320 2520 {lab=J3}
+N 1320 2520 1320 2560 {lab=J3}
+N 1320 2590 1320 2620 {lab=VSS}
+N 340 2860 480 2860 {lab=RAMP}
+N 480 2920 560 2920 {lab=J4}
+N 560 2920 560 2940 {lab=J4}
+N 560 2920 720 2920 {lab=J4}
+N 720 2920 720 2960 {lab=J4}
+N 720 2990 720 3020 {lab=VSS}
+N 720 2920 920 2920 {lab=J4}
+N 920 2920 920 2960 {lab=J4}
+N 920 2990 920 3020 {lab=VSS}
+N 920 2920 1120 2920 {lab=J4}
+N 1120 2920 1120 2960 {lab=J4}
+N 1120 2990 1120 3020 {lab=VSS}

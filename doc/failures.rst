@@ -301,6 +301,14 @@ and gmin at 1e-11 is a third solver setting. The 40-cycle run at 200 mV at
 ff, 1.08 V, 70 C (make crossings) had stopped the same way, in both
 settings. The cause inside the PNP model is not found.
 
+With the coarse low codes of the ladder (3.16) the 24-cycle run at 100 mV,
+fast_hot, lost the time step in all three settings, at 271.187, 821.186
+and 471.187 us, each 1.187 us after a rising clock edge, where the nFET
+turns off. The same deck ran through its 24 cycles with method=trap, and
+failed with maxord=2 and with rshunt and gmin together (outside CI, deck
+of signoff sim boost --corner fast_hot --at voc=0.1 --at cycles=24).
+method=trap is the fourth solver setting.
+
 3. Timing blocks
 ================
 
@@ -451,6 +459,58 @@ current through a copy of the PB diode. MstartR2 shorts R2 during start-up
 instead, so PB settles from below and stays at the rail when the core does
 not start. A 0.15 by 2 um device leaked 2.9 nA into PB at fast_hot, and
 the 0.15 by 0.13 um one leaks about 0.25 nA.
+
+3.15 tauN against the rail
+-------------------------
+
+The one-shot trips where its ramp crosses the threshold of an inverter,
+about half the rail, so tauN at the middle trim code follows the rail:
+1235, 1364 and 1492 ns at 1.08, 1.20 and 1.32 V with typical devices, and
+1007 ns at ff, 1.08 V, 70 C with the passives at bcs. At the three corners
+of the specification it holds 1364 / 1481 / 1204 ns, because those corners
+tie the low rail to the slow devices and the high-resistance passives, and
+the rail term then cancels most of the spread of the rhigh resistance and
+of M1's threshold. Two trips free of the rail were tried on the one-shot's
+netlist, each run through the oneshot bench outside CI at typical (1.08,
+1.20 and 1.32 V), slow_cold, fast_hot and ff, 1.08 V, 70 C.
+
+* A trip stage starved by a copy of the 0.5 uA charge current (a 7.5 by
+  4 um pFET on PB in series with the trip pFET), so that the ramp ends at
+  the Vgs of the trip nFET at that current. tauN at the middle trim code was
+  916, 908 and 900 ns across the rail, but 1307 ns at slow_cold and 551 and
+  567 ns at fast_hot and at ff, 1.08 V, 70 C, 1.44 and 0.61 times typical.
+* The ramp charged from the rail through a 1.3 MOhm rhigh resistor, with the
+  inverter trip kept. tauN was 1881, 1780 and 1703 ns across the rail,
+  because the inverter's threshold is not a fixed share of the rail, and
+  3254 and 917 ns at slow_cold and fast_hot.
+
+Once the rail drops out, tauN is the product of the rhigh resistance
+(1020 to 1700 ohm a square over its corners, -2300 ppm/K) and the MIM
+capacitance (10% over its corners), because M1's threshold sets both the
+charge current and any bias-derived reference. No reference made from this
+bias holds tauN within 10% at the middle trim code at every corner, and the
+three trim bits span 0.58 to 1.32 times the middle code, short of the 2.4:1
+such a design would need. The landed one-shot is kept, and its tauN at the
+middle trim code is the best figure (signoff pending, tauN_follows_rail).
+A rail-free trip needs a wider trim set at test for each die.
+
+3.16 Coarse codes below the fine segment
+----------------------------------------
+
+With code 0 alone below the fine segment, the 100 mV point fell inside the
+jump from code 0 to code 1 at every corner. The single jump capacitor was
+split into four (J1 to J4), each grounded once the code reaches its step by
+one to five minimum switches on the code bits, with the fine codes kept at
+their ratios three codes higher. The first split, with steps of about 20%
+from code 0 at 0.0315, moved the 24-cycle runs at 100 mV into a dither
+between codes 1 and 2 at every corner, with 11.2 / 16.7 / 17.0% residual
+at typical / slow_cold / fast_hot against 34 to 52% before, so the coarse
+end reached the point with one code to spare. CB is now 2.35 um square and
+J1 to J4 are 2.13, 2.57, 2.95 and 3.07 um square, which puts codes 0 to 3
+at 0.0254, 0.0315, 0.0393 and 0.0494 and code 4, the first fine code, at
+0.0604. The fine segment steps by 0.00164 up to code 28 at 0.0999, worst
+step 0.014 LSB at typical (ladder bench), so its top moved from 0.1045 to
+0.0999.
 
 4. Comparator and dead time
 ===========================

@@ -6,6 +6,7 @@ import argparse
 import re
 import subprocess
 import sys
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -20,7 +21,7 @@ FIGURES = {
     "startup":     ["reached_pct"],
     "bias_loop":   ["phase_margin_deg", "unity_gain_hz"],
     "oneshot":     ["taun_ns_trim0", "taun_ns_trim4", "taun_ns_trim7", "non_en_low_mv"],
-    "ladder":      ["taun_ns", "ratio_code0", "ratio_fine_first", "ratio_code16", "ratio_fine_last",
+    "ladder":      ["taun_ns", "ratio_code0", "ratio_code2", "ratio_fine_first", "ratio_code16", "ratio_fine_last",
                     "ratio_lsb", "worst_step_lsb", "pon_pulses"],
     "deadtime":    ["deadtime_ns", "strobe_delay_ns", "strobe_width_ns", "overlap_ns"],
     "comparator":  ["delay_ns", "sign_pos", "sign_neg", "offset_mv", "supply_na"],
@@ -35,6 +36,7 @@ FIGURES = {
 # step short at slow_cold, each at 200 mV for 40 cycles
 CONVERTER = [
     ("ff_low_hot", {}),
+    ("ff_low_hot", {"trim": 7}),
     ("slow_cold", {"trim": 3}),
 ]
 CONVERTER_FIGURES = ["efficiency_pct", "residual_pct", "residual_before_pct", "settle_cycles",
@@ -82,17 +84,19 @@ def run(bench, cores):
 
 
 def converter(cores):
-    """The whole-converter cases, each in its own folder."""
-    found = {}
-    for corner, settings in CONVERTER:
+    """The whole-converter cases, each in its own folder, up to cores at once."""
+    def case(corner, settings):
         label = corner + "".join(f", {name} {value}" for name, value in settings.items())
-        folder = ROOT / "build/crossings/boost" / corner
+        name = label.replace(", ", "_").replace(" ", "_")
+        folder = ROOT / "build/crossings/boost" / name
         command = ["signoff", "sim", CONFIG, "boost", "--corner", corner, "--samples", "0",
-                   "--at", "voc=0.2", "--at", "cycles=40", "--out", str(folder), "-j", str(cores)]
+                   "--at", "voc=0.2", "--at", "cycles=40", "--out", str(folder), "-j", "1"]
         command += [argument for name, value in settings.items() for argument in ("--at", f"{name}={value}")]
-        simulate(command, folder, folder.parent / f"{corner}.log")
-        found[label] = parse(folder, "boost").get(corner)
-    return found
+        simulate(command, folder, folder.parent / f"{name}.log")
+        return label, parse(folder, "boost").get(corner)
+
+    with ThreadPoolExecutor(max_workers=cores) as pool:
+        return dict(pool.map(lambda item: case(*item), CONVERTER))
 
 
 def table(bench, found, names=None, corners=None):
@@ -144,7 +148,8 @@ def main():
         lines = ["boost", "-----", "",
                  f"The whole converter ran at 200 mV for 40 cycles on commit {source} in the cases below "
                  "(`signoff sim signoff/crossings.toml boost --corner C --at voc=0.2 --at cycles=40`, with "
-                 "--at trim=3 for the trim one step short).", ""]
+                 "--at trim=3 for the trim one step short at slow_cold and --at trim=7 for the code a trim at test "
+                 "would set at ff, 1.08 V, 70 C).", ""]
         lines += table("boost", found, CONVERTER_FIGURES, list(found))
         (sections / "boost.section").write_text("\n".join(lines + [""]))
         print(f"crossings: boost ran in {sum(bool(figures) for figures in found.values())} of {len(found)} cases")
