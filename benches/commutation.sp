@@ -112,7 +112,7 @@ Rgrid   grid   0     1G
 set num_threads=1
 
 * codes in the order run, one a cycle, at least two
-compose codes values 5 9 13 16 19 25
+compose codes values 6 10 14 17 20 26
 
 let cycles = length(codes)
 let sample = period / 2 - 20n

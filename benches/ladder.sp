@@ -162,8 +162,8 @@ print taup_ns_code20 taup_ns_code21 taup_ns_code22 taup_ns_code23
 print taup_ns_code24 taup_ns_code25 taup_ns_code26 taup_ns_code27
 print taup_ns_code28 taup_ns_code29 taup_ns_code30 taup_ns_code31
 
-* Fine segment, codes 4 to 28, judged against its own mean step
-compose fine values tp4 tp5 tp6 tp7 tp8 tp9 tp10 tp11 tp12 tp13 tp14
+* Fine segment, codes 5 to 28, judged against its own mean step
+compose fine values tp5 tp6 tp7 tp8 tp9 tp10 tp11 tp12 tp13 tp14
 + tp15 tp16 tp17 tp18 tp19 tp20 tp21 tp22 tp23 tp24 tp25 tp26 tp27 tp28
 let count  = length(fine)
 let steps  = fine[1,count-1] - fine[0,count-2]
@@ -179,12 +179,13 @@ let ratio_code0      = tp0/tn
 let ratio_code1      = tp1/tn
 let ratio_code2      = tp2/tn
 let ratio_code3      = tp3/tn
-let ratio_fine_first = tp4/tn
+let ratio_code4      = tp4/tn
+let ratio_fine_first = tp5/tn
 let ratio_code16     = tp16/tn
 let ratio_fine_last  = tp28/tn
 let ratio_code31     = tp31/tn
 let ratio_lsb        = lsb/tn
-print taun_ns ratio_code0 ratio_code1 ratio_code2 ratio_code3
+print taun_ns ratio_code0 ratio_code1 ratio_code2 ratio_code3 ratio_code4
 print ratio_fine_first ratio_code16 ratio_fine_last ratio_code31 ratio_lsb
 
 * PON must stay low until the first START falls and while START is high,

@@ -44,7 +44,6 @@ T {minimum logic} 4055 292 0 0 0.18 0.18 {}
 T {Code capacitors} -160 360 0 0 0.3 0.3 {}
 T {Each fine unit is a cap_cmim of 1.285u square, one fine step.} -160 400 0 0 0.18 0.18 {}
 T {Switch fingers and plate loads scale with the bank, so an off bank is a gain error, not a step error.} -160 420 0 0 0.18 0.18 {}
-T {base, code 0 below the 60 mV point} 495 535 0 0 0.18 0.18 {}
 T {bank 0, 1 unit} 630 430 0 0 0.18 0.18 {}
 T {2 fingers, in step with the bank} 580 638 0 0 0.18 0.18 {}
 T {bank 1, 2 units} 790 430 0 0 0.18 0.18 {}
@@ -61,17 +60,19 @@ T {minimum} 2135 1882 0 0 0.18 0.18 {}
 T {two coarse steps, codes 30 and 31} 2255 1735 0 0 0.18 0.18 {}
 T {minimum, HI beside the plate} 2455 1782 0 0 0.18 0.18 {}
 T {minimum} 2455 1882 0 0 0.18 0.18 {}
-T {Loads marked CW are estimated wire loads.} -160 3400 0 0 0.18 0.18 {}
-T {Coarse low codes 0 to 3, steps of about 20% below the fine segment} -160 1560 0 0 0.3 0.3 {}
-T {Each jump plate is grounded once the code reaches its step, so codes 0 to 4 climb by four coarse steps.} -160 1600 0 0 0.18 0.18 {}
+T {Loads marked CW are estimated wire loads.} -160 3800 0 0 0.18 0.18 {}
+T {Coarse low codes 0 to 4, steps of about 20 to 30% below the fine segment} -160 1560 0 0 0.3 0.3 {}
+T {Code 0 is the ramp's own capacitance. Each jump plate is grounded once the code reaches its step.} -160 1600 0 0 0.18 0.18 {}
 T {step to code 1, set by any bit} 495 1682 0 0 0.18 0.18 {}
-T {minimum switches} 700 1840 0 0 0.18 0.18 {}
+T {minimum switches} 700 1960 0 0 0.18 0.18 {}
 T {step to code 2, set by bits 1 to 4} 495 2082 0 0 0.18 0.18 {}
-T {minimum switches} 700 2240 0 0 0.18 0.18 {}
+T {minimum switches} 700 2360 0 0 0.18 0.18 {}
 T {step to code 3, set by bits 2 to 4 or by bits 0 and 1 together} 495 2482 0 0 0.18 0.18 {}
-T {minimum switches} 700 2740 0 0 0.18 0.18 {}
-T {step to code 4, the first fine code, set by bits 2 to 4} 495 2882 0 0 0.18 0.18 {}
-T {minimum switches} 700 3040 0 0 0.18 0.18 {}
+T {minimum switches} 700 2760 0 0 0.18 0.18 {}
+T {step to code 4, set by bits 2 to 4} 495 2882 0 0 0.18 0.18 {}
+T {minimum switches} 700 3160 0 0 0.18 0.18 {}
+T {step to code 5, the first fine code, set by bits 3 and 4 or by bit 2 with bit 0 or 1} 495 3282 0 0 0.18 0.18 {}
+T {minimum switches} 700 3560 0 0 0.18 0.18 {}
 C {ipin.sym} -560 -20 0 0 {name=p1 lab=START}
 C {ipin.sym} -560 20 0 0 {name=p2 lab=CODE0}
 C {ipin.sym} -560 60 0 0 {name=p3 lab=CODE1}
@@ -182,8 +183,6 @@ C {lab_pin.sym} 4000 330 0 1 {name=l61 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 4180 240 0 1 {name=l62 sig_type=std_logic lab=HI}
 C {capa.sym} 4100 300 0 0 {name=CW6 m=1 value=0.5f footprint=1206 device="ceramic capacitor"}
 C {lab_pin.sym} 4100 330 0 1 {name=l63 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/cap_cmim.sym} 480 490 0 0 {name=CB model=cap_cmim w=2.35u l=2.35u m=1 spiceprefix=X}
-C {lab_pin.sym} 480 520 0 1 {name=l64 sig_type=std_logic lab=VSS}
 C {sg13g2_pr/cap_cmim.sym} 640 490 0 0 {name=C0 model=cap_cmim w=1.285u l=1.285u m=1 spiceprefix=X}
 C {sg13g2_pr/sg13_lv_nmos.sym} 620 590 0 0 {name=MNS0 l=0.13u w=0.3u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 640 620 0 1 {name=l65 sig_type=std_logic lab=VSS}
@@ -468,7 +467,23 @@ N 1920 1660 2240 1660 {lab=RAMP}
 N 340 1660 340 1730 {lab=RAMP}
 N 280 1730 340 1730 {lab=RAMP}
 N 280 1730 280 1740 {lab=RAMP}
-C {sg13g2_pr/cap_cmim.sym} 480 1690 0 0 {name=CJ1 model=cap_cmim w=2.13u l=2.13u m=1 spiceprefix=X}
+N 720 1790 720 1820 {lab=VSS}
+N 920 1790 920 1820 {lab=VSS}
+N 1120 1790 1120 1820 {lab=VSS}
+N 1320 1790 1320 1820 {lab=VSS}
+N 1520 1790 1520 1820 {lab=VSS}
+N 720 2190 720 2220 {lab=VSS}
+N 920 2190 920 2220 {lab=VSS}
+N 1120 2190 1120 2220 {lab=VSS}
+N 1320 2190 1320 2220 {lab=VSS}
+N 720 2690 720 2720 {lab=VSS}
+N 920 2590 920 2620 {lab=VSS}
+N 1120 2590 1120 2620 {lab=VSS}
+N 1320 2590 1320 2620 {lab=VSS}
+N 720 2990 720 3020 {lab=VSS}
+N 920 2990 920 3020 {lab=VSS}
+N 1120 2990 1120 3020 {lab=VSS}
+C {sg13g2_pr/cap_cmim.sym} 480 1690 0 0 {name=CJ1 model=cap_cmim w=1.57u l=1.57u m=1 spiceprefix=X}
 C {lab_wire.sym} 520 1720 0 0 {name=l301 sig_type=std_logic lab=J1}
 C {capa.sym} 560 1770 0 0 {name=CWJ1 m=1 value=0.5f footprint=1206 device="ceramic capacitor"}
 C {lab_pin.sym} 560 1800 0 1 {name=l302 sig_type=std_logic lab=VSS}
@@ -487,7 +502,7 @@ C {lab_pin.sym} 1320 1820 0 1 {name=l310 sig_type=std_logic lab=VSS}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1500 1790 0 0 {name=MNJ1_4 l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1480 1790 0 0 {name=l311 sig_type=std_logic lab=CODE4}
 C {lab_pin.sym} 1520 1820 0 1 {name=l312 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/cap_cmim.sym} 480 2090 0 0 {name=CJ2 model=cap_cmim w=2.57u l=2.57u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 480 2090 0 0 {name=CJ2 model=cap_cmim w=1.87u l=1.87u m=1 spiceprefix=X}
 C {lab_wire.sym} 520 2120 0 0 {name=l313 sig_type=std_logic lab=J2}
 C {capa.sym} 560 2170 0 0 {name=CWJ2 m=1 value=0.5f footprint=1206 device="ceramic capacitor"}
 C {lab_pin.sym} 560 2200 0 1 {name=l314 sig_type=std_logic lab=VSS}
@@ -503,7 +518,7 @@ C {lab_pin.sym} 1120 2220 0 1 {name=l320 sig_type=std_logic lab=VSS}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1300 2190 0 0 {name=MNJ2_4 l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1280 2190 0 0 {name=l321 sig_type=std_logic lab=CODE4}
 C {lab_pin.sym} 1320 2220 0 1 {name=l322 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/cap_cmim.sym} 480 2490 0 0 {name=CJ3 model=cap_cmim w=2.95u l=2.95u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 480 2490 0 0 {name=CJ3 model=cap_cmim w=2.36u l=2.36u m=1 spiceprefix=X}
 C {lab_wire.sym} 520 2520 0 0 {name=l323 sig_type=std_logic lab=J3}
 C {capa.sym} 560 2570 0 0 {name=CWJ3 m=1 value=0.5f footprint=1206 device="ceramic capacitor"}
 C {lab_pin.sym} 560 2600 0 1 {name=l324 sig_type=std_logic lab=VSS}
@@ -522,7 +537,7 @@ C {lab_pin.sym} 1120 2620 0 1 {name=l332 sig_type=std_logic lab=VSS}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1300 2590 0 0 {name=MNJ3_4 l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1280 2590 0 0 {name=l333 sig_type=std_logic lab=CODE4}
 C {lab_pin.sym} 1320 2620 0 1 {name=l334 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/cap_cmim.sym} 480 2890 0 0 {name=CJ4 model=cap_cmim w=3.07u l=3.07u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 480 2890 0 0 {name=CJ4 model=cap_cmim w=2.86u l=2.86u m=1 spiceprefix=X}
 C {lab_wire.sym} 520 2920 0 0 {name=l335 sig_type=std_logic lab=J4}
 C {capa.sym} 560 2970 0 0 {name=CWJ4 m=1 value=0.5f footprint=1206 device="ceramic capacitor"}
 C {lab_pin.sym} 560 3000 0 1 {name=l336 sig_type=std_logic lab=VSS}
@@ -535,7 +550,27 @@ C {lab_pin.sym} 920 3020 0 1 {name=l340 sig_type=std_logic lab=VSS}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1100 2990 0 0 {name=MNJ4_4 l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1080 2990 0 0 {name=l341 sig_type=std_logic lab=CODE4}
 C {lab_pin.sym} 1120 3020 0 1 {name=l342 sig_type=std_logic lab=VSS}
-N 340 1730 340 2860 {lab=RAMP}
+C {sg13g2_pr/cap_cmim.sym} 480 3290 0 0 {name=CJ5 model=cap_cmim w=3.57u l=3.57u m=1 spiceprefix=X}
+C {lab_wire.sym} 520 3320 0 0 {name=l343 sig_type=std_logic lab=J5}
+C {capa.sym} 560 3370 0 0 {name=CWJ5 m=1 value=0.5f footprint=1206 device="ceramic capacitor"}
+C {lab_pin.sym} 560 3400 0 1 {name=l344 sig_type=std_logic lab=VSS}
+C {sg13g2_pr/sg13_lv_nmos.sym} 700 3390 0 0 {name=MNJ5_2 l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 680 3390 0 0 {name=l345 sig_type=std_logic lab=CODE2}
+C {lab_pin.sym} 720 3390 0 1 {name=l346 sig_type=std_logic lab=VSS}
+C {lab_wire.sym} 820 3440 0 0 {name=l347 sig_type=std_logic lab=J5S}
+C {sg13g2_pr/sg13_lv_nmos.sym} 700 3490 0 0 {name=MNJ5_0 l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 680 3490 0 0 {name=l348 sig_type=std_logic lab=CODE0}
+C {lab_pin.sym} 720 3520 0 1 {name=l349 sig_type=std_logic lab=VSS}
+C {sg13g2_pr/sg13_lv_nmos.sym} 900 3490 0 0 {name=MNJ5_1 l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 880 3490 0 0 {name=l350 sig_type=std_logic lab=CODE1}
+C {lab_pin.sym} 920 3520 0 1 {name=l351 sig_type=std_logic lab=VSS}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1100 3390 0 0 {name=MNJ5_3 l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1080 3390 0 0 {name=l352 sig_type=std_logic lab=CODE3}
+C {lab_pin.sym} 1120 3420 0 1 {name=l353 sig_type=std_logic lab=VSS}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1300 3390 0 0 {name=MNJ5_4 l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1280 3390 0 0 {name=l354 sig_type=std_logic lab=CODE4}
+C {lab_pin.sym} 1320 3420 0 1 {name=l355 sig_type=std_logic lab=VSS}
+N 340 1730 340 3260 {lab=RAMP}
 N 480 1720 560 1720 {lab=J1}
 N 560 1720 560 1740 {lab=J1}
 N 560 1720 720 1720 {lab=J1}
@@ -596,3 +631,20 @@ N 920 2990 920 3020 {lab=VSS}
 N 920 2920 1120 2920 {lab=J4}
 N 1120 2920 1120 2960 {lab=J4}
 N 1120 2990 1120 3020 {lab=VSS}
+N 340 3260 480 3260 {lab=RAMP}
+N 480 3320 560 3320 {lab=J5}
+N 560 3320 560 3340 {lab=J5}
+N 560 3320 720 3320 {lab=J5}
+N 720 3320 720 3360 {lab=J5}
+N 720 3420 720 3440 {lab=J5S}
+N 720 3440 920 3440 {lab=J5S}
+N 720 3440 720 3460 {lab=J5S}
+N 720 3490 720 3520 {lab=VSS}
+N 920 3440 920 3460 {lab=J5S}
+N 920 3490 920 3520 {lab=VSS}
+N 720 3320 1120 3320 {lab=J5}
+N 1120 3320 1120 3360 {lab=J5}
+N 1120 3390 1120 3420 {lab=VSS}
+N 1120 3320 1320 3320 {lab=J5}
+N 1320 3320 1320 3360 {lab=J5}
+N 1320 3390 1320 3420 {lab=VSS}

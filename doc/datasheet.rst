@@ -60,10 +60,10 @@ until the clock falls, which empties it and arms the next cycle, so a cycle
 cannot fire twice. The ladder starts when NON falls. Its ramp is charged
 from the same bias line (PB) by a source of the same size, up to a trip
 inverter of the same kind, and the code selects the ramp capacitance from
-MIM units, so tauP / tauN is a ratio of capacitors. Codes 0 to 3 are
-coarse steps of about 25% (0.0254, 0.0315, 0.0393 and 0.0494) that reach
-below the 100 mV point, codes 4 to 28 step by 0.00164 from 0.0604 to
-0.0999, and codes 29 to 31 reach 0.227 (ladder bench, typical, ratios to
+MIM units, so tauP / tauN is a ratio of capacitors. Codes 0 to 4 are
+coarse steps of 17 to 29% (0.0199, 0.0239, 0.0284, 0.0354 and 0.0455) that
+reach below the 100 mV point, codes 5 to 28 step by 0.00164 from 0.0596 to
+0.0974, and codes 29 to 31 reach 0.225 (ladder bench, typical, ratios to
 the one-shot's first pulse). The dead-time block turns the pFET on a fixed delay after the nFET
 gate is sensed low, gates each driver by the other switch's sensed gate,
 and strobes the comparator 2 ns after the pFET gate rises. The comparator's

@@ -196,10 +196,15 @@ with a failing case. Rows marked open stand in signoff/pending.
    * - D3
      - tauN follows the rail, 12% short at ff, 1.08 V, 70 C.
      - high
-     - A trip against a bias-derived reference shared with the ladder.
-     - open (tauN_follows_rail): tauN 1007 ns at ff, 1.08 V, 70 C, where
-       the 40-cycle run calibrates to code 29 with 25.1% residual
-       (converter_ff_low_hot, doc/crossings.rst)
+     - None that holds tauN within 10% at the middle trim code. A trip free
+       of the rail leaves tauN the product of the rhigh resistance and the
+       MIM capacitance, 0.61 to 1.44 times typical over the corners, beyond
+       the trim's range (doc/failures.rst, 3.15). The rail-bound trip is
+       kept, and a die is trimmed at test.
+     - open (tauN_follows_rail): oneshot bench, tauN at the middle trim
+       code 1235 / 1364 / 1492 ns at 1.08 / 1.20 / 1.32 V, typical
+       devices, and 1007 ns at ff, 1.08 V, 70 C; boost there at the middle
+       trim code and at trim 7 in doc/crossings.rst
    * - D4
      - The comparator's preamplifier is in triode at a common mode at the
        rail.
@@ -260,9 +265,12 @@ with a failing case. Rows marked open stand in signoff/pending.
    * - D12
      - The code map's low end missed the 100 mV point.
      - medium
-     - Code 0 at tauP / tauN = 0.039, with the codes above unchanged.
-     - ladder bench, typical: 0.0390; at 100 mV the code still dithers
-       between 0 and 1 with 34 to 52% residual (low_input_code_range)
+     - Four coarse codes below the fine segment (tauP / tauN 0.0254,
+       0.0315, 0.0393, 0.0494), each a jump capacitor grounded once the
+       code reaches it, with the fine codes moved three codes up.
+     - ladder bench, typical; boost at 100 mV, 24 cycles, in the signoff
+       run (README, results), where the code dithers between codes 2 and 3
+       with two codes to spare below
    * - D13
      - The bias core's loop stability was not shown.
      - medium

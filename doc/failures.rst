@@ -301,7 +301,7 @@ and gmin at 1e-11 is a third solver setting. The 40-cycle run at 200 mV at
 ff, 1.08 V, 70 C (make crossings) had stopped the same way, in both
 settings. The cause inside the PNP model is not found.
 
-With the coarse low codes of the ladder (3.16) the 24-cycle run at 100 mV,
+With the second split of the ladder's coarse codes (3.16) the 24-cycle run at 100 mV,
 fast_hot, lost the time step in all three settings, at 271.187, 821.186
 and 471.187 us, each 1.187 us after a rising clock edge, where the nFET
 turns off. The same deck ran through its 24 cycles with method=trap, and
@@ -499,18 +499,20 @@ A rail-free trip needs a wider trim set at test for each die.
 
 With code 0 alone below the fine segment, the 100 mV point fell inside the
 jump from code 0 to code 1 at every corner. The single jump capacitor was
-split into four (J1 to J4), each grounded once the code reaches its step by
-one to five minimum switches on the code bits, with the fine codes kept at
-their ratios three codes higher. The first split, with steps of about 20%
-from code 0 at 0.0315, moved the 24-cycle runs at 100 mV into a dither
-between codes 1 and 2 at every corner, with 11.2 / 16.7 / 17.0% residual
-at typical / slow_cold / fast_hot against 34 to 52% before, so the coarse
-end reached the point with one code to spare. CB is now 2.35 um square and
-J1 to J4 are 2.13, 2.57, 2.95 and 3.07 um square, which puts codes 0 to 3
-at 0.0254, 0.0315, 0.0393 and 0.0494 and code 4, the first fine code, at
-0.0604. The fine segment steps by 0.00164 up to code 28 at 0.0999, worst
-step 0.014 LSB at typical (ladder bench), so its top moved from 0.1045 to
-0.0999.
+split into jump capacitors, each grounded once the code reaches its step by
+one to five minimum switches on the code bits. The first split, four steps
+of about 20% from code 0 at 0.0315, moved the 24-cycle runs at 100 mV into
+a dither between codes 1 and 2 at every corner, with 11.2 / 16.7 / 17.0%
+residual at typical / slow_cold / fast_hot against 34 to 52% before. The
+second, with CB 2.35 um square and code 0 at 0.0254, dithered between codes
+2 and 3 at typical and slow_cold, but still between 1 and 2 at fast_hot, one
+code short of the two to spare at 1.32 V. Five jumps (J1 to J5, 1.57 to
+3.57 um square) with no base capacitor now put codes 0 to 4 at 0.0199,
+0.0239, 0.0284, 0.0354 and 0.0455, code 0 being the ramp's own
+capacitance, and code 5, the first fine code, at 0.0596 (ladder bench,
+typical). The fine segment steps by 0.00164 up to code 28 at 0.0974, worst
+step 0.016 LSB, and holds its ratios four codes higher than before, so its
+top moved from 0.1045 to 0.0974. The ladder has 60 transistors.
 
 4. Comparator and dead time
 ===========================
