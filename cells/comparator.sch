@@ -29,7 +29,8 @@ T {drives the latch clock} 525 268 0 0 0.18 0.18 {}
 T {drives the latch clock} 525 388 0 0 0.18 0.18 {}
 T {L 1.5 um, slow} 965 268 0 0 0.18 0.18 {}
 T {L 1.5 um, slow} 965 388 0 0 0.18 0.18 {}
-T {24 fF, decision deadline} 1105 415 0 0 0.18 0.18 {}
+T {30 fF, decision deadline, 4.5 um so that} 1105 415 0 0 0.18 0.18 {}
+T {the drawn latch sets in time at slow_cold} 1105 433 0 0 0.18 0.18 {}
 T {drives two set gates} 1405 268 0 0 0.18 0.18 {}
 T {minimum logic} 1405 388 0 0 0.18 0.18 {}
 T {StrongARM latch} 920 -560 0 0 0.3 0.3 {}
@@ -199,7 +200,7 @@ N 880 260 880 380 {}
 N 880 380 900 380 {}
 N 880 320 840 320 {}
 C {lab_pin.sym} 840 320 0 0 {name=l26 sig_type=std_logic lab=LATCH_CLOCK}
-C {sg13g2_pr/cap_cmim.sym} 1080 420 0 0 {name=C2 model=cap_cmim w=4u l=4u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 1080 420 0 0 {name=C2 model=cap_cmim w=4.5u l=4.5u m=1 spiceprefix=X}
 N 1080 320 1080 390 {}
 N 1080 450 1080 470 {}
 C {lab_pin.sym} 1080 470 0 1 {name=l27 sig_type=std_logic lab=VSS}
