@@ -582,8 +582,10 @@ all. The latch then fired 4.7 ns after the strobe, and the offset samples
 read -17 mV in the mean. Rows now face each other in pairs of channels
 joined by local bridges (452 fF). The set pull-ups are 1 um wide, and the
 offset bench reads the latch 9.5 ns after a 10 ns strobe. The drawn
-comparator still decides 10 mV in 6.85 ns at slow_cold, over the 5 ns of
-the plan, and its layout adds about 2 mV of systematic offset (signoff
+comparator still decided 10 mV in 6.85 ns at slow_cold, over the 5 ns of
+the plan, and its layout added about 2 mV of systematic offset. A later
+layout (4.10) cuts the wiring to 360 fF, and the comparator decides 10 mV
+in 5.80 ns at slow_cold, still over the 5 ns of the plan (signoff
 pending).
 
 4.8 Pull-up on the replica gate
@@ -600,6 +602,48 @@ DONE can start high from the operating point, and the comparator bench
 counted its rises from time zero, so delay_30mv_ns read -15.3 ns on the
 drawn comparator. The rises are now counted from 200 ns, just before the
 first strobe (4.73 ns at typical).
+
+4.10 Systematic offset of the drawn comparator
+----------------------------------------------
+
+The layout of 4.7 decided at INP = INN at every corner (comparator bench,
+done_equal = 1), because its two halves were wired unevenly. Rows were
+placed left to right and tracks taken in order of appearance, so XA coupled
+5.7 fF to BIAS where XB coupled 0.6 fF, and XB 2.8 fF to SETA where XA
+coupled 0.1 fF to SETB. Making only the XA and XB couplings of the merged
+extraction equal moved the trip point from 2.6 to 0.01 mV (outside CI).
+Each row is now drawn as two mirror halves about one centre line. Twins
+that cross it are nested on adjacent tracks between two tracks of one
+supply, and their straps run on to the far side of the group. The timing
+chain sits at the row ends behind a shield of its own, and the latch inputs
+take their gates straight off the XA and XB tracks of the input channel.
+Three layouts were tried after that of 4.7 (comparator bench on the merged
+extraction, offset sigma from the offset bench, 10 samples, typical).
+
+================================================= ====== ============= ========= =======
+Layout                                            Wiring done_equal    Delay     Offset
+                                                         typ/slow/fast slow_cold sigma
+================================================= ====== ============= ========= =======
+rows left to right (4.7)                          452 fF 1 / 1 / 1     6.85 ns   1.34 mV
+mirror halves, nested tracks                      463 fF 1 / 0 / 0     6.61 ns   1.50 mV
+timing chain at the latch rows, mirrored bridges  376 fF 0 / none / 0  no DONE   1.10 mV
+resistors beside the input row, C2 4.5 um         360 fF 0 / 0 / 0     5.80 ns   1.62 mV
+================================================= ====== ============= ========= =======
+
+done_equal is now 0 at typical, slow_cold and fast_hot, but the band of
+inputs that gives no decision is only about 0.4 mV wide on each side at
+typical and 1.2 mV at the other corners, against 1.45 to 1.83 mV of random
+offset sigma, so most mismatched parts still decide at equal inputs.
+
+4.11 Decision deadline on the drawn latch
+-----------------------------------------
+
+With the wiring cut to 376 fF, CLOSED rose 2.5 ns after the latch clock at
+slow_cold, before SETA had set the result latch, and DONE never rose there.
+The extra wiring of the earlier layout on W3 had hidden this. C2 was grown
+from 4 by 4 um to 4.5 by 4.5 um (30 fF), and the comparator now decides
+10 mV in 5.80 ns at slow_cold. On the schematic this narrows the band of
+no decision at typical from 2.4 to 0.8 mV.
 
 5. Layout
 =========
