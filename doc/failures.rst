@@ -307,7 +307,13 @@ and 471.187 us, each 1.187 us after a rising clock edge, where the nFET
 turns off. The same deck ran through its 24 cycles with method=trap, and
 failed with maxord=2 and with rshunt and gmin together (outside CI, deck
 of signoff sim boost --corner fast_hot --at voc=0.1 --at cycles=24).
-method=trap is the fourth solver setting.
+method=trap became the fourth solver setting. With five coarse codes the
+same run lost the time step in all four settings (at 321.187, 371.187,
+771.187 and 521.186 us, again at the nFET's turn-off), and with itl4 at 100
+it stalled there. With gmin at 1e-10 in place of 1e-11 the first setting's
+deck ran through, so the third setting is now gmin=1e-10. At 100 mV a
+gmin of 1e-10 on every junction can bear on about 1% of the stored power,
+and each run prints the setting it needed (solver_attempt).
 
 3. Timing blocks
 ================

@@ -44,7 +44,7 @@ STORED_SHARE = {"typical": 0.89, "slow_cold": 0.89, "fast_hot": 0.81}
 # Solver settings of the converter run, each tried only after the one
 # before loses the time step (doc/failures.rst, 2.13 and 2.21)
 TOLERANCES = ".option reltol=1e-3 chgtol=1e-15"
-CONVERTER_OPTIONS = ["", "rshunt=1e12", "gmin=1e-11", "method=trap"]
+CONVERTER_OPTIONS = ["", "rshunt=1e12", "gmin=1e-10", "method=trap"]
 
 # Solver settings of the logic's energy run, tried in turn
 LOGIC_OPTIONS = ["", "rshunt=1e12", "method=trap", "reltol=1e-3"]
