@@ -93,7 +93,7 @@ cycle.
 ==============
 
 The converter figures below come from the boost runs of ``signoff run
-signoff/kaiboost.toml`` through ``.ci/run`` on commit 23cd8d3, at 200 mV open
+signoff/kaiboost.toml`` on commit 1ea83fa, at 200 mV open
 circuit and 40 cycles unless stated, with the calibration logic in Icarus.
 power_nfet, power_pfet, driver_n, driver_p and the comparator are simulated
 from their merged layout extractions with the switches' metal in series,
@@ -103,30 +103,34 @@ table gives typical, slow_cold and fast_hot in that order.
 ============================================ ===================== ===================== =====================
 Figure                                       typical               slow_cold             fast_hot
 ============================================ ===================== ===================== =====================
-efficiency                                   89.28%                88.67%                80.94%
-net storage power                            17.84 uW              17.62 uW              15.91 uW
-residual after calibration                   3.17%                 4.27%                 2.78%
-residual at code 16, before calibration      4.67%                 8.56%                 22.0%
-cycles to settle, dither                     2, 1 LSB              14, 1 LSB             11, 1 LSB
-control and gate drive                       0.483 uW              0.335 uW              1.318 uW
+efficiency                                   89.33%                88.74%                80.99%
+net storage power                            17.85 uW              17.63 uW              15.91 uW
+residual after calibration                   1.84%                 3.04%                 1.55%
+residual at code 16, before calibration      4.39%                 16.6%                 11.8%
+cycles to settle, dither                     8, 1 LSB              7, 1 LSB              18, 1 LSB
+control and gate drive                       0.478 uW              0.331 uW              1.312 uW
 of which calibration logic                   0.019 uW              0.009 uW              0.311 uW
-highest V(LX)                                1.61 V                1.69 V                1.44 V
+highest V(LX)                                1.61 V                1.69 V                1.46 V
 time above 1.65 V a cycle                    0 ns                  0.25 ns               0 ns
-net charge, 100 mV, 24 cycles                +152.4 pC             +179.9 pC             +64.4 pC
-net charge, 60 mV, 24 cycles                 +34.9 pC              +50.9 pC              -40.3 pC
+net charge, 100 mV, 24 cycles                +166.0 pC             +189.4 pC             +81.0 pC
+residual at 100 mV, codes 3 and 4            18.3%                 23.3%                 15.7%
+net charge, 60 mV, 24 cycles                 +44.3 pC              +56.5 pC              -25.9 pC
 tauN, middle trim code                       1364 ns               1481 ns               1204 ns
 ============================================ ===================== ===================== =====================
 
-The residual after calibration over 10 mismatch samples at typical is 1.77
-to 3.84% in the same run. The tauN figures come from the oneshot bench
+The residual after calibration over 10 mismatch samples at typical is 2.25
+to 3.65% in the same run. The tauN figures come from the oneshot bench
 (doc/crossings.rst). tauN follows the rail and the rhigh resistance, so at
-ff, 1.08 V, 70 C it is 26% short and the residual after calibration there
-is 25.1% with the code in its coarse steps (doc/crossings.rst). The highest
+ff, 1.08 V, 70 C it is 26% short. Trimmed there to 1327 ns (trim 7), the
+code dithers between 28 and 29 with 18.4% residual, because the fine
+segment ends below the zero-current ratio at the low rail with fast
+devices (make crossings, doc/crossings.rst). The highest
 V(LX) is quoted with the kit's pnpMPA on the pFET drain, which counts the
 drain junction a second time.
 
 The drawn blocks meet their own rows on Magic's extraction (``signoff run
-signoff/CELL.toml`` in the same CI run), as listed below.
+signoff/CELL.toml``, through ``.ci/run`` on commit 23cd8d3 and for the
+comparator on commit 1ea83fa), as listed below.
 
 ========== ================================ ============ ============ ============
 Block      Row                              typical      slow_cold    fast_hot
@@ -135,7 +139,7 @@ power_nfet on-resistance with metal          251.0 mOhm   279.7 mOhm   250.1 mOh
 power_pfet on-resistance with metal          2136 mOhm    2487 mOhm    1873 mOhm
 driver_n   slower GN edge                    0.726 ns     0.966 ns     0.572 ns
 driver_p   slower GP edge                    0.678 ns     0.914 ns     0.540 ns
-comparator offset sigma, 10 samples          1.34 mV      1.19 mV      1.56 mV
+comparator offset sigma, 10 samples          1.62 mV      1.45 mV      1.83 mV
 ========== ================================ ============ ============ ============
 
 The comparator's offset at slow_cold and fast_hot comes from ``signoff sim

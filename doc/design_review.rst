@@ -84,8 +84,9 @@ signoff/kaiboost.toml on schematics, at the corner named.
        DONE.
      - powerup bench; comparator bench at INP = INN; deadtime bench under a
        NON glitch (first NON pulse 0.41 period after RDY with the ramp
-       forced full; overlap 0 ns at every corner; done_equal is 1 on the
-       drawn comparator, comparator_held_code)
+       forced full; overlap 0 ns at every corner; done_equal is 0 on the
+       drawn comparator at typical, slow_cold and fast_hot, within a band
+       of about 0.4 to 1.2 mV, doc/failures.rst, 4.10)
    * - R7
      - 16 uW into 1 uF raises the rail 30 mV over 40 cycles, which moves
        tauP by 1.4 LSB.
@@ -181,18 +182,19 @@ with a failing case. Rows marked open stand in signoff/pending.
        outside the time grid, and Newton failed on the one-shot's ramp.
      - high
      - The run ends where its last window ends.
-     - tests/test_boost.py; every boost run of the signoff run of commit 23cd8d3 finished, the
-       100 mV run at fast_hot at its second solver setting
+     - tests/test_boost.py; every boost run of the signoff run of commit 1ea83fa finished, the
+       200 and 60 mV runs at fast_hot at their second solver setting
    * - D2
      - A converter cycle cost about 80 CPU s at typical, 325 of its 576
        transistors in the ladder.
      - high
-     - A single-ramp ladder of 43 transistors, a coarse grid along the
+     - A single-ramp ladder of 60 transistors, a coarse grid along the
        one-shot's ramp, the logic's pins as their load, the comparator
        fault on the short commutation bench. trtol stays at 1
        (doc/failures.rst, 2.13, 2.18 and 2.19).
-     - cpu_per_cycle_s: 17.1 / 19.5 / 15.4 s at typical / slow_cold /
-       fast_hot, 40 cycles, signoff run of commit 23cd8d3
+     - cpu_per_cycle_s: 18.1 / 20.8 / 30.7 s at typical / slow_cold /
+       fast_hot, 40 cycles, signoff run of commit 1ea83fa (fast_hot
+       counts a first solver setting that lost the time step)
    * - D3
      - tauN follows the rail, 12% short at ff, 1.08 V, 70 C.
      - high
@@ -203,33 +205,35 @@ with a failing case. Rows marked open stand in signoff/pending.
        kept, and a die is trimmed at test.
      - open (tauN_follows_rail): oneshot bench, tauN at the middle trim
        code 1235 / 1364 / 1492 ns at 1.08 / 1.20 / 1.32 V, typical
-       devices, and 1007 ns at ff, 1.08 V, 70 C; boost there at the middle
-       trim code and at trim 7 in doc/crossings.rst
+       devices, and 1007 ns at ff, 1.08 V, 70 C; boost there at trim 7
+       dithers between codes 28 and 29 with 18.4% residual
+       (converter_ff_low_hot, doc/crossings.rst)
    * - D4
      - The comparator's preamplifier is in triode at a common mode at the
        rail.
      - medium
      - An input stage made for the rail.
-     - common-gate pFET input stage; offset 1.34 / 1.19 / 1.56 mV sigma at
-       typical / slow_cold / fast_hot and 1.40 mV at ff, 1.32 V, 0 C
-       (extracted, 10 samples); 10 mV decision 6.85 ns at slow_cold, over
-       the plan's 5 ns (comparator_decision_slow_cold)
+     - common-gate pFET input stage, drawn as mirror halves; offset 1.62 /
+       1.45 / 1.83 mV sigma at typical / slow_cold / fast_hot (extracted,
+       10 samples, commit 1ea83fa); 10 mV decision 5.80 ns at slow_cold,
+       over the plan's 5 ns (comparator_decision_slow_cold)
    * - D5
      - The ladder's fine step was a difference of junction charges, 1.2 to
        3.8 ns.
      - high
      - One ramp whose capacitance the code selects from drawn MIM units, a
        1 pF MIM on its bias gate line, the one-shot's kind of mirror and trip.
-     - ladder bench: tauP / tauN step 0.00164 and worst step 0.012 / 0.023
-       / 0.039 LSB at typical / slow_cold / fast_hot; ratio at code 16
-       sigma 1.84% over 10 samples; zero-current code 12.9 / 17.7 / 6.3
-       (commutation, 3 LSB or more inside the fine segment)
+     - ladder bench: tauP / tauN step 0.00164 and worst step 0.016 / 0.024
+       / 0.051 LSB at typical / slow_cold / fast_hot; ratio at code 16
+       sigma 1.83% over 10 samples; zero-current code 17.4 / 22.1 / 10.8
+       (commutation, signoff run of commit 1ea83fa, 5 LSB or more inside
+       the fine segment of codes 5 to 28)
    * - D6
      - No bench drove node X with real inductor current.
      - medium to high
      - The commutation bench runs the top on its board at fixed codes and
        counts wrong decisions; the comparator fault aims at its row.
-     - commutation_decisions: 0 wrong decisions at every corner, signoff run of commit 23cd8d3;
+     - commutation_decisions: 0 wrong decisions at every corner, signoff run of commit 1ea83fa;
        the fault comparator_inputs_exchanged aims at this row
    * - D7
      - RDY was high 1 ns into the power-up bench, so its gating was never
@@ -260,17 +264,17 @@ with a failing case. Rows marked open stand in signoff/pending.
        the dither band walked.
      - medium
      - The load holds the power stored at each corner.
-     - rail_drift_mv: -0.34 / -0.12 / -1.20 mV at typical / slow_cold /
-       fast_hot, signoff run of commit 23cd8d3
+     - rail_drift_mv: -0.33 / -0.12 / -1.16 mV at typical / slow_cold /
+       fast_hot, signoff run of commit 1ea83fa
    * - D12
      - The code map's low end missed the 100 mV point.
      - medium
      - Four coarse codes below the fine segment (tauP / tauN 0.0254,
        0.0315, 0.0393, 0.0494), each a jump capacitor grounded once the
        code reaches it, with the fine codes moved three codes up.
-     - ladder bench, typical; boost at 100 mV, 24 cycles, in the signoff
-       run (README, results), where the code dithers between codes 2 and 3
-       with two codes to spare below
+     - ladder bench, typical; boost at 100 mV, 24 cycles, signoff run of
+       commit 1ea83fa: the code dithers between codes 3 and 4 at every
+       corner, three codes above code 0, with 16 to 23% residual
    * - D13
      - The bias core's loop stability was not shown.
      - medium
@@ -303,15 +307,15 @@ plan's numbers, and the plan was fixed.
        own bias line and ending at the one-shot's kind of trip, so tauP /
        tauN is a capacitor ratio at every rail.
      - ladder bench against the real one-shot at the eight corners of
-       signoff/crossings.toml: ratio_code16 0.0835 to 0.0903 while tauN at
+       signoff/crossings.toml: ratio_code16 0.0763 to 0.0828 while tauN at
        its first pulse runs from 883 to 2107 ns (doc/crossings.rst); boost
        at slow_cold with the trim one step short in doc/crossings.rst
    * - F2
      - The planned measures alone leave a cycle at about 25 CPU s.
      - high
-     - A ladder of 43 transistors, a sparse grid, the logic's inputs as pin
+     - A ladder of 60 transistors, a sparse grid, the logic's inputs as pin
        capacitance, and a whole run timed before the cycle counts settle.
-     - cpu_per_cycle_s 17.1 s at typical, signoff run of commit 23cd8d3; each attempt in
+     - cpu_per_cycle_s 18.1 s at typical, signoff run of commit 1ea83fa; each attempt in
        doc/failures.rst, 2.12, 2.13, 2.18 and 2.19
    * - F3
      - A flat extraction of the drawn switches adds about 1,200 devices to
@@ -330,8 +334,8 @@ plan's numbers, and the plan was fixed.
      - medium
      - The load is sized for each corner as vdd squared over the power
        stored there.
-     - rail_drift_mv -0.34 / -0.12 / -1.20 mV at typical / slow_cold /
-       fast_hot, signoff run of commit 23cd8d3
+     - rail_drift_mv -0.33 / -0.12 / -1.16 mV at typical / slow_cold /
+       fast_hot, signoff run of commit 1ea83fa
    * - F5
      - A pFET follower of an input at the rail has no headroom for its
        current source.

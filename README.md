@@ -25,46 +25,47 @@ The power stage and the comparator are drawn: power_nfet, power_pfet, driver_n, 
 
 Every figure below names the run that made it, and says whether it comes from a schematic or from an extracted layout. The full list of what is unmet or not built is signoff/pending.
 
-The whole-converter figures come from the boost runs of `signoff run signoff/kaiboost.toml` in a clean clone of this repository through `.ci/run` (commit 23cd8d3, 8 cores), with the calibration logic in Icarus through d_cosim. These runs are extracted: power_nfet, power_pfet, driver_n, driver_p and the comparator are simulated from their merged extractions with the switches' metal in the top, and the one-shot, ladder, dead time and bias from their schematics.
+The whole-converter figures come from the boost runs of `signoff run signoff/kaiboost.toml` in a clean clone of this repository of commit 1ea83fa (8 cores), with the calibration logic in Icarus through d_cosim. These runs are extracted: power_nfet, power_pfet, driver_n, driver_p and the comparator are simulated from their merged extractions with the switches' metal in the top, and the one-shot, ladder, dead time and bias from their schematics.
 
 The converter figures at 200 mV open circuit and 40 cycles are listed below for the three corners.
 
 | Figure | typical | slow_cold | fast_hot |
 |---|---|---|---|
-| efficiency | 89.28% | 88.67% | 80.94% |
-| net storage power | 17.84 uW | 17.62 uW | 15.91 uW |
-| residual after calibration (at code 16 before) | 3.17% (4.67%) | 4.27% (8.56%) | 2.78% (22%) |
-| cycles to settle, dither | 2, 1 LSB | 14, 1 LSB | 11, 1 LSB |
-| code at the end of the run | 13 | 15 | 11 |
-| control and gate drive (logic share) | 0.483 uW (0.019 uW) | 0.335 uW (0.009 uW) | 1.318 uW (0.311 uW) |
-| rail drift over the run | -0.34 mV | -0.12 mV | -1.20 mV |
-| highest V(LX), time above 1.65 V a cycle | 1.61 V, 0 ns | 1.69 V, 0.25 ns | 1.44 V, 0 ns |
-| CPU time of the run, a cycle | 714 s, 17.1 s | 809 s, 19.5 s | 644 s, 15.4 s |
+| efficiency | 89.33% | 88.74% | 80.99% |
+| net storage power | 17.85 uW | 17.63 uW | 15.91 uW |
+| residual after calibration (at code 16 before) | 1.84% (4.39%) | 3.04% (16.6%) | 1.55% (11.8%) |
+| cycles to settle, dither | 8, 1 LSB | 7, 1 LSB | 18, 1 LSB |
+| code at the end of the run | 18 | 20 | 17 |
+| control and gate drive (logic share) | 0.478 uW (0.019 uW) | 0.331 uW (0.009 uW) | 1.312 uW (0.311 uW) |
+| rail drift over the run | -0.33 mV | -0.12 mV | -1.16 mV |
+| highest V(LX), time above 1.65 V a cycle | 1.61 V, 0 ns | 1.69 V, 0.25 ns | 1.46 V, 0 ns |
+| CPU time of the run, a cycle | 761 s, 18.1 s | 867 s, 20.8 s | 1266 s, 30.7 s (two solver settings) |
 
 The figures at low input and over mismatch are listed below.
 
 | Figure | typical | slow_cold | fast_hot |
 |---|---|---|---|
-| net charge, 100 mV, 24 cycles | +152.4 pC a cycle | +179.9 pC | +64.4 pC |
-| efficiency, 100 mV | 73.3% | 77.9% | 35.1% |
-| code at 100 mV at the end of the run | 1 | 1 | 1 |
-| residual at 100 mV | 42.7% | 34.2% | 51.6% |
-| net charge, 60 mV, 24 cycles (stretch) | +34.9 pC a cycle | +50.9 pC | -40.3 pC |
-| residual over 10 mismatch samples, 16 cycles | 1.77 to 3.84% | | |
+| net charge, 100 mV, 24 cycles | +166.0 pC a cycle | +189.4 pC | +81.0 pC |
+| efficiency, 100 mV | 79.8% | 82.1% | 43.8% |
+| codes at 100 mV at the end of the run | 3 and 4 | 3 and 4 | 3 and 4 |
+| residual at 100 mV | 18.3% | 23.3% | 15.7% |
+| net charge, 60 mV, 24 cycles (stretch) | +44.3 pC a cycle | +56.5 pC | -25.9 pC |
+| codes at 60 mV at the end of the run | 1 and 2 | 1 and 2 | 0 and 1 |
+| residual over 10 mismatch samples, 16 cycles | 2.25 to 3.65% | | |
 
-At 100 and 60 mV the code runs down to 0 or 1 and the residual stays at 34 to 52%, because the zero-current point there lies inside the jump from code 0 to code 1 or under code 0 (signoff/pending, low_input_code_range). The 60 mV row is a stretch goal, and at fast_hot its net charge is negative. Over the 10 mismatch samples the efficiency is 88.3 to 89.3% and the code ends at 11 to 15. Every run finished at its first solver settings except the 100 mV run at fast_hot, which lost the time step at the PNP and ran through at the second (doc/failures.rst, 2.21).
+Codes 0 to 4 are coarse steps of 17 to 29% below the fine segment. At 100 mV the code walks down one step a cycle from code 16 and dithers between codes 3 and 4 at every corner, so the zero-current point lies three codes above code 0 at 1.32 V, and the residual there is 16 to 23% because of the coarse step. At 60 mV it dithers between codes 1 and 2, or between 0 and 1 at fast_hot. The 60 mV row is a stretch goal, and at fast_hot its net charge is negative. Over the 10 mismatch samples the efficiency is 88.4 to 89.4% and the code ends at 16 to 19. Every run finished at its first solver settings except the 200 mV and 60 mV runs at fast_hot, which lost the time step at the nFET's turn-off and ran through at the second (doc/failures.rst, 2.21).
 
-The commutation bench runs the whole top on the converter's board for six cycles at the fixed codes 2, 6, 10, 13, 16 and 22, with no calibration logic, on the same merged extractions. For each code it prints the residual at pFET turn-off, the turn-off error in ns (positive while current still flows forward), EARLY and DONE before the falling clock edge, the switch overlap, the VDDC dip at turn-off and the highest V(LX). A decision counts as wrong where the residual exceeds 3% of the peak and EARLY disagrees with the current's sign, and the row commutation_decisions allows none. The figures of the same signoff run are listed below.
+The commutation bench runs the whole top on the converter's board for six cycles at the fixed codes 6, 10, 14, 17, 20 and 26, with no calibration logic, on the same merged extractions. For each code it prints the residual at pFET turn-off, the turn-off error in ns (positive while current still flows forward), EARLY and DONE before the falling clock edge, the switch overlap, the VDDC dip at turn-off and the highest V(LX). A decision counts as wrong where the residual exceeds 3% of the peak and EARLY disagrees with the current's sign, and the row commutation_decisions allows none. The figures of the same signoff run are listed below.
 
 | Figure | typical | slow_cold | fast_hot |
 |---|---|---|---|
 | wrong decisions | 0 | 0 | 0 |
-| residual at codes 2, 6, 10, 13, 16, 22 | 21.6, 13.8, 6.1, -0.1, -5.5, -17.6% | 31.9, 23.8, 15.7, 9.5, 3.4, -8.6% | 7.3, 0.4, -6.5, -11.6, -15.8, -27.0% |
-| zero-current code | 12.9 | 17.7 | 6.3 |
+| residual at codes 6, 10, 14, 17, 20, 26 | 22.4, 14.6, 6.9, 0.7, -4.6, -16.8% | 32.6, 24.5, 16.3, 10.2, 4.1, -7.9% | 8.3, 1.5, -5.5, -10.6, -14.9, -26.0% |
+| zero-current code | 17.4 | 22.1 | 10.8 |
 | switch overlap, VDDC dip at pFET turn-off | 0 ns, 26.1 mV | 0 ns, 15.7 mV | 0 ns, 39.6 mV |
-| highest V(LX), time above 1.65 V a cycle | 1.59 V, 0 ns | 1.68 V, 0.27 ns | 1.52 V, 0 ns |
+| highest V(LX), time above 1.65 V a cycle | 1.59 V, 0 ns | 1.68 V, 0.26 ns | 1.54 V, 0 ns |
 
-The drawn blocks' own rows, from `signoff run signoff/CELL.toml` in the same CI run on Magic's extraction, are listed below. Each passed drc in the kit's deck and lvs, and the dropped well tap planted in the pFET layout script was caught by lvs.
+The drawn blocks' own rows, from `signoff run signoff/CELL.toml` on Magic's extraction (commit 23cd8d3 through `.ci/run`, and commit 1ea83fa for the comparator), are listed below. Each passed drc in the kit's deck and lvs, and the dropped well tap planted in the pFET layout script was caught by lvs.
 
 | Block | Row | typical | slow_cold | fast_hot | Area, wiring |
 |---|---|---|---|---|---|
@@ -72,7 +73,7 @@ The drawn blocks' own rows, from `signoff run signoff/CELL.toml` in the same CI 
 | power_pfet | on-resistance with metal (at most 3000 mOhm) | 2136 mOhm | 2487 mOhm | 1873 mOhm | 2964 um2, 562 fF |
 | driver_n | slower GN edge into the drawn switch (at most 1.5 ns) | 0.726 ns | 0.966 ns | 0.572 ns | 368 um2, 40 fF |
 | driver_p | slower GP edge into the drawn switch (at most 1.5 ns) | 0.678 ns | 0.914 ns | 0.540 ns | 183 um2, 17 fF |
-| comparator | offset sigma over 10 samples (at most 5 mV) | 1.34 mV | | | 8893 um2, 452 fF |
+| comparator | offset sigma over 10 samples (at most 5 mV) | 1.62 mV | | | 10387 um2, 360 fF |
 
 The metal of the drawn switches in the top is 28 and 24 mOhm on LX and VSS for the nFET and 68 and 67 mOhm on LX and VOUT for the pFET, computed from the layouts' geometry and the kit's sheet and cut resistances (`python3 -m kaiboost.metal` and doc/failures.rst, 5.2). Pictures of the five layouts are doc/layout_*.png, written by kaiboost/layout_png.py (`make pictures`).
 
@@ -81,17 +82,18 @@ The block figures are listed below. Those marked crossings come from `make cross
 | Figure | Value | Run |
 |---|---|---|
 | tauN at the middle trim code | 1364 / 1481 / 1204 ns; 798 to 1807 ns over trim codes 0 to 7 at typical | oneshot, typical / slow_cold / fast_hot, schematic, crossings |
-| ladder tauP / tauN at codes 0, 1, 16, 28, 31 | 0.0390, 0.0602, 0.0848, 0.1045, 0.2317 | ladder, typical, schematic, crossings |
-| ladder fine step, worst step error | tauP / tauN 0.00164, 0.012 / 0.023 / 0.039 LSB | ladder, typical / slow_cold / fast_hot, crossings |
-| ladder over mismatch | ratio at code 16 0.0825 to 0.0871 (sigma 1.84%), tauN sigma 2.0% | ladder, typical, 10 samples, schematic (signoff sim --samples 10) |
+| tauN at the middle trim code against the rail | 1235 / 1364 / 1492 ns at 1.08 / 1.20 / 1.32 V, typical devices | oneshot, schematic, outside CI (doc/failures.rst, 3.15) |
+| ladder tauP / tauN at codes 0, 2, 5, 16, 28, 31 | 0.0199, 0.0285, 0.0596, 0.0777, 0.0974, 0.2245 | ladder, typical, schematic, crossings |
+| ladder fine step (codes 5 to 28), worst step error | tauP / tauN 0.00164, 0.016 / 0.024 / 0.051 LSB | ladder, typical / slow_cold / fast_hot, crossings |
+| ladder over mismatch | ratio at code 16 0.0756 to 0.0798 (sigma 1.83%), tauN sigma 2.0% | ladder, typical, 10 samples, schematic (signoff sim --samples 10) |
 | bias charge current over mismatch | 494.2 nA mean, sigma 1.74% | bias, typical, 10 samples, schematic (signoff sim --samples 10) |
-| comparator offset | 1.34 / 1.19 / 1.56 mV sigma, 1.40 mV at ff 1.32 V 0 C | comparator's offset bench, 10 samples each, extracted (signoff sim signoff/comparator.toml) |
-| comparator decision, 10 mV | 4.48 / 6.85 / 3.37 ns | comparator, typical / slow_cold / fast_hot, extracted, crossings |
+| comparator offset | 1.62 / 1.45 / 1.83 mV sigma | comparator's offset bench, 10 samples each, extracted (signoff run and signoff sim signoff/comparator.toml, commit 1ea83fa) |
+| comparator decision, 10 mV | 3.71 / 5.80 / 2.80 ns | comparator, typical / slow_cold / fast_hot, extracted, crossings |
 | dead time, gate to gate | 1.34 / 1.90 / 1.09 ns | deadtime, typical / slow_cold / fast_hot, schematic, crossings |
 | switch on-resistance without metal | 144 mOhm (nFET), 1.94 Ohm (pFET) | switches, typical, merged extraction, crossings |
 | pFET off current | 15.8 nA, 609 nA | switches, typical, fast_hot, merged extraction, crossings |
-| bias start-up | 100% of the forced current | startup, typical / slow_cold / fast_hot, same signoff run |
-| bias loop phase margin | 73.8 / 73.8 / 75.3 degrees, unity gain at 46 / 49 / 39 kHz | bias_loop, typical / slow_cold / fast_hot, same signoff run |
+| bias start-up | 100% of the forced current | startup, typical / slow_cold / fast_hot, signoff run of commit 1ea83fa |
+| bias loop phase margin | 73.8 / 73.8 / 75.3 degrees, unity gain at 46 / 49 / 39 kHz | bias_loop, typical / slow_cold / fast_hot, signoff run of commit 1ea83fa |
 | power-up with the ramp forced full | NON and PON under 1.3 mV through a rising clock edge before RDY, first nFET pulse 0.41 period after RDY | powerup, typical, schematic, crossings |
 
 ## Use
