@@ -32,8 +32,9 @@ FIGURES = {
 }
 
 
-# Whole-converter cases: tauN short against a low rail, and the trim one
-# step short at slow_cold, each at 200 mV for 40 cycles
+# Whole-converter cases: tauN short against a low rail, at the middle trim
+# code and at the code a trim at test would set, and the trim one step short
+# at slow_cold, each at 200 mV for 40 cycles
 CONVERTER = [
     ("ff_low_hot", {}),
     ("ff_low_hot", {"trim": 7}),
@@ -87,12 +88,12 @@ def converter(cores):
     """The whole-converter cases, each in its own folder, up to cores at once."""
     def case(corner, settings):
         label = corner + "".join(f", {name} {value}" for name, value in settings.items())
-        name = label.replace(", ", "_").replace(" ", "_")
-        folder = ROOT / "build/crossings/boost" / name
+        slug = label.replace(", ", "_").replace(" ", "_")
+        folder = ROOT / "build/crossings/boost" / slug
         command = ["signoff", "sim", CONFIG, "boost", "--corner", corner, "--samples", "0",
                    "--at", "voc=0.2", "--at", "cycles=40", "--out", str(folder), "-j", "1"]
         command += [argument for name, value in settings.items() for argument in ("--at", f"{name}={value}")]
-        simulate(command, folder, folder.parent / f"{name}.log")
+        simulate(command, folder, folder.parent / f"{slug}.log")
         return label, parse(folder, "boost").get(corner)
 
     with ThreadPoolExecutor(max_workers=cores) as pool:
