@@ -49,7 +49,7 @@ rcode4  code4_s code4   1k
 * ---------------------------------------------------------------------------
 * Ladder, loaded by the dead-time gate (estimated 10 fF)
 * ---------------------------------------------------------------------------
-xdut    start code0 code1 code2 code3 code4 pb rdy pon rail 0  ladder_p
+xdut    start code0 code1 code2 code3 code4 low low high pb rdy pon rail 0  ladder_p
 cpon    pon     0       10f
 
 * Nets of a few femtofarads hold about a femtocoulomb, so the charge

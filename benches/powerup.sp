@@ -45,7 +45,7 @@ rcode1  code1   0       1k
 rcode2  code2   0       1k
 rcode3  code3   0       1k
 rcode4  rail    code4   1k
-xladder non code0 code1 code2 code3 code4 pb rdy pon rail 0    ladder_p
+xladder non code0 code1 code2 code3 code4 trim0 trim1 trim2 pb rdy pon rail 0    ladder_p
 cpon    pon     0       10f
 
 .ic v(xdut.t)=0.25

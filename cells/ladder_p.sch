@@ -9,7 +9,7 @@ ladder_p.sch   pFET on-time ladder
 ----------------------------------------------------------------} -560 -340 0 0 0.35 0.35 {}
 T {Charge source and ramp} -160 -140 0 0 0.3 0.3 {}
 T {1 pF on the gate line, against the START kick} 215 215 0 0 0.18 0.18 {}
-T {x25 of the shared bias diode, 0.5 uA} 395 52 0 0 0.18 0.18 {}
+T {base, 7 of the 10 fingers, as in the one-shot} 395 52 0 0 0.18 0.18 {}
 T {empties the ramp} 615 212 0 0 0.18 0.18 {}
 T {ramp full until RDY, minimum} 855 52 0 0 0.18 0.18 {}
 T {Trip} 1000 -140 0 0 0.3 0.3 {}
@@ -42,7 +42,7 @@ T {minimum logic} 4035 652 0 0 0.18 0.18 {}
 T {minimum logic} 4055 172 0 0 0.18 0.18 {}
 T {minimum logic} 4055 292 0 0 0.18 0.18 {}
 T {Code capacitors} -160 360 0 0 0.3 0.3 {}
-T {Each fine unit is a cap_cmim of 1.285u square, one fine step.} -160 400 0 0 0.18 0.18 {}
+T {Each fine unit is a cap_cmim of 1.38u square, one fine step.} -160 400 0 0 0.18 0.18 {}
 T {Switch fingers and plate loads scale with the bank, so an off bank is a gain error, not a step error.} -160 420 0 0 0.18 0.18 {}
 T {bank 0, 1 unit} 630 430 0 0 0.18 0.18 {}
 T {2 fingers, in step with the bank} 580 638 0 0 0.18 0.18 {}
@@ -52,7 +52,7 @@ T {bank 2, 4 units} 1110 430 0 0 0.18 0.18 {}
 T {8 fingers, in step with the bank} 1540 638 0 0 0.18 0.18 {}
 T {bank 3, 8 units} 630 730 0 0 0.18 0.18 {}
 T {16 fingers, in step with the bank} 1700 938 0 0 0.18 0.18 {}
-T {bank 4, 8 units} 630 1030 0 0 0.18 0.18 {}
+T {bank 4, 16 units} 630 1030 0 0 0.18 0.18 {}
 T {32 fingers, in step with the bank} 1700 1538 0 0 0.18 0.18 {}
 T {one coarse step, codes 29 and 31} 1935 1735 0 0 0.18 0.18 {}
 T {minimum, HI beside the plate} 2135 1782 0 0 0.18 0.18 {}
@@ -79,6 +79,9 @@ C {ipin.sym} -560 60 0 0 {name=p3 lab=CODE1}
 C {ipin.sym} -560 100 0 0 {name=p4 lab=CODE2}
 C {ipin.sym} -560 140 0 0 {name=p5 lab=CODE3}
 C {ipin.sym} -560 180 0 0 {name=p6 lab=CODE4}
+C {ipin.sym} -560 400 0 0 {name=p12 lab=TRIM0}
+C {ipin.sym} -560 440 0 0 {name=p13 lab=TRIM1}
+C {ipin.sym} -560 480 0 0 {name=p14 lab=TRIM2}
 C {ipin.sym} -560 220 0 0 {name=p7 lab=PB}
 C {ipin.sym} -560 260 0 0 {name=p8 lab=RDY}
 C {opin.sym} -560 300 0 0 {name=p9 lab=PON}
@@ -87,7 +90,7 @@ C {iopin.sym} -560 380 0 0 {name=p11 lab=VSS}
 C {lab_pin.sym} -100 140 0 0 {name=l2 sig_type=std_logic lab=PB}
 C {sg13g2_pr/cap_cmim.sym} 200 170 0 0 {name=CG model=cap_cmim w=25.8u l=25.8u m=1 spiceprefix=X}
 C {lab_pin.sym} 200 200 0 1 {name=l3 sig_type=std_logic lab=VDDC}
-C {sg13g2_pr/sg13_lv_pmos.sym} 320 60 0 0 {name=MPC l=4u w=7.5u ng=5 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 320 60 0 0 {name=MPC l=4u w=4.34u ng=7 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 340 30 0 1 {name=l4 sig_type=std_logic lab=VDDC}
 C {sg13g2_pr/sg13_lv_nmos.sym} 540 220 0 0 {name=MNR l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 560 250 0 1 {name=l5 sig_type=std_logic lab=VSS}
@@ -183,63 +186,63 @@ C {lab_pin.sym} 4000 330 0 1 {name=l61 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 4180 240 0 1 {name=l62 sig_type=std_logic lab=HI}
 C {capa.sym} 4100 300 0 0 {name=CW6 m=1 value=0.5f footprint=1206 device="ceramic capacitor"}
 C {lab_pin.sym} 4100 330 0 1 {name=l63 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/cap_cmim.sym} 640 490 0 0 {name=C0 model=cap_cmim w=1.285u l=1.285u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 640 490 0 0 {name=C0 model=cap_cmim w=1.38u l=1.38u m=1 spiceprefix=X}
 C {sg13g2_pr/sg13_lv_nmos.sym} 620 590 0 0 {name=MNS0 l=0.13u w=0.3u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 640 620 0 1 {name=l65 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 600 590 0 0 {name=l66 sig_type=std_logic lab=CODE0}
 C {capa.sym} 700 570 0 0 {name=CW7 m=1 value=0.1f footprint=1206 device="ceramic capacitor"}
 C {lab_pin.sym} 700 600 0 1 {name=l67 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/cap_cmim.sym} 800 490 0 0 {name=C1A model=cap_cmim w=1.285u l=1.285u m=1 spiceprefix=X}
-C {sg13g2_pr/cap_cmim.sym} 960 490 0 0 {name=C1B model=cap_cmim w=1.285u l=1.285u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 800 490 0 0 {name=C1A model=cap_cmim w=1.38u l=1.38u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 960 490 0 0 {name=C1B model=cap_cmim w=1.38u l=1.38u m=1 spiceprefix=X}
 C {sg13g2_pr/sg13_lv_nmos.sym} 940 590 0 0 {name=MNS1 l=0.13u w=0.6u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 960 620 0 1 {name=l68 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 920 590 0 0 {name=l69 sig_type=std_logic lab=CODE1}
 C {capa.sym} 1020 570 0 0 {name=CW8 m=1 value=0.2f footprint=1206 device="ceramic capacitor"}
 C {lab_pin.sym} 1020 600 0 1 {name=l70 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/cap_cmim.sym} 1120 490 0 0 {name=C2A model=cap_cmim w=1.285u l=1.285u m=1 spiceprefix=X}
-C {sg13g2_pr/cap_cmim.sym} 1280 490 0 0 {name=C2B model=cap_cmim w=1.285u l=1.285u m=1 spiceprefix=X}
-C {sg13g2_pr/cap_cmim.sym} 1440 490 0 0 {name=C2C model=cap_cmim w=1.285u l=1.285u m=1 spiceprefix=X}
-C {sg13g2_pr/cap_cmim.sym} 1600 490 0 0 {name=C2D model=cap_cmim w=1.285u l=1.285u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 1120 490 0 0 {name=C2A model=cap_cmim w=1.38u l=1.38u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 1280 490 0 0 {name=C2B model=cap_cmim w=1.38u l=1.38u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 1440 490 0 0 {name=C2C model=cap_cmim w=1.38u l=1.38u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 1600 490 0 0 {name=C2D model=cap_cmim w=1.38u l=1.38u m=1 spiceprefix=X}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1580 590 0 0 {name=MNS2 l=0.13u w=1.2u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1600 620 0 1 {name=l71 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 1560 590 0 0 {name=l72 sig_type=std_logic lab=CODE2}
 C {capa.sym} 1660 570 0 0 {name=CW9 m=1 value=0.4f footprint=1206 device="ceramic capacitor"}
 C {lab_pin.sym} 1660 600 0 1 {name=l73 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/cap_cmim.sym} 640 790 0 0 {name=C3A model=cap_cmim w=1.285u l=1.285u m=1 spiceprefix=X}
-C {sg13g2_pr/cap_cmim.sym} 800 790 0 0 {name=C3B model=cap_cmim w=1.285u l=1.285u m=1 spiceprefix=X}
-C {sg13g2_pr/cap_cmim.sym} 960 790 0 0 {name=C3C model=cap_cmim w=1.285u l=1.285u m=1 spiceprefix=X}
-C {sg13g2_pr/cap_cmim.sym} 1120 790 0 0 {name=C3D model=cap_cmim w=1.285u l=1.285u m=1 spiceprefix=X}
-C {sg13g2_pr/cap_cmim.sym} 1280 790 0 0 {name=C3E model=cap_cmim w=1.285u l=1.285u m=1 spiceprefix=X}
-C {sg13g2_pr/cap_cmim.sym} 1440 790 0 0 {name=C3F model=cap_cmim w=1.285u l=1.285u m=1 spiceprefix=X}
-C {sg13g2_pr/cap_cmim.sym} 1600 790 0 0 {name=C3G model=cap_cmim w=1.285u l=1.285u m=1 spiceprefix=X}
-C {sg13g2_pr/cap_cmim.sym} 1760 790 0 0 {name=C3H model=cap_cmim w=1.285u l=1.285u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 640 790 0 0 {name=C3A model=cap_cmim w=1.38u l=1.38u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 800 790 0 0 {name=C3B model=cap_cmim w=1.38u l=1.38u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 960 790 0 0 {name=C3C model=cap_cmim w=1.38u l=1.38u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 1120 790 0 0 {name=C3D model=cap_cmim w=1.38u l=1.38u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 1280 790 0 0 {name=C3E model=cap_cmim w=1.38u l=1.38u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 1440 790 0 0 {name=C3F model=cap_cmim w=1.38u l=1.38u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 1600 790 0 0 {name=C3G model=cap_cmim w=1.38u l=1.38u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 1760 790 0 0 {name=C3H model=cap_cmim w=1.38u l=1.38u m=1 spiceprefix=X}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1740 890 0 0 {name=MNS3 l=0.13u w=2.4u ng=16 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1760 920 0 1 {name=l74 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 1720 890 0 0 {name=l75 sig_type=std_logic lab=CODE3}
 C {capa.sym} 1820 870 0 0 {name=CW10 m=1 value=0.8f footprint=1206 device="ceramic capacitor"}
 C {lab_pin.sym} 1820 900 0 1 {name=l76 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/cap_cmim.sym} 640 1090 0 0 {name=C4A model=cap_cmim w=1.285u l=1.285u m=1 spiceprefix=X}
-C {sg13g2_pr/cap_cmim.sym} 800 1090 0 0 {name=C4B model=cap_cmim w=1.285u l=1.285u m=1 spiceprefix=X}
-C {sg13g2_pr/cap_cmim.sym} 960 1090 0 0 {name=C4C model=cap_cmim w=1.285u l=1.285u m=1 spiceprefix=X}
-C {sg13g2_pr/cap_cmim.sym} 1120 1090 0 0 {name=C4D model=cap_cmim w=1.285u l=1.285u m=1 spiceprefix=X}
-C {sg13g2_pr/cap_cmim.sym} 1280 1090 0 0 {name=C4E model=cap_cmim w=1.285u l=1.285u m=1 spiceprefix=X}
-C {sg13g2_pr/cap_cmim.sym} 1440 1090 0 0 {name=C4F model=cap_cmim w=1.285u l=1.285u m=1 spiceprefix=X}
-C {sg13g2_pr/cap_cmim.sym} 1600 1090 0 0 {name=C4G model=cap_cmim w=1.285u l=1.285u m=1 spiceprefix=X}
-C {sg13g2_pr/cap_cmim.sym} 1760 1090 0 0 {name=C4H model=cap_cmim w=1.285u l=1.285u m=1 spiceprefix=X}
-C {sg13g2_pr/cap_cmim.sym} 640 1390 0 0 {name=C4I model=cap_cmim w=1.285u l=1.285u m=1 spiceprefix=X}
-C {sg13g2_pr/cap_cmim.sym} 800 1390 0 0 {name=C4J model=cap_cmim w=1.285u l=1.285u m=1 spiceprefix=X}
-C {sg13g2_pr/cap_cmim.sym} 960 1390 0 0 {name=C4K model=cap_cmim w=1.285u l=1.285u m=1 spiceprefix=X}
-C {sg13g2_pr/cap_cmim.sym} 1120 1390 0 0 {name=C4L model=cap_cmim w=1.285u l=1.285u m=1 spiceprefix=X}
-C {sg13g2_pr/cap_cmim.sym} 1280 1390 0 0 {name=C4M model=cap_cmim w=1.285u l=1.285u m=1 spiceprefix=X}
-C {sg13g2_pr/cap_cmim.sym} 1440 1390 0 0 {name=C4N model=cap_cmim w=1.285u l=1.285u m=1 spiceprefix=X}
-C {sg13g2_pr/cap_cmim.sym} 1600 1390 0 0 {name=C4O model=cap_cmim w=1.285u l=1.285u m=1 spiceprefix=X}
-C {sg13g2_pr/cap_cmim.sym} 1760 1390 0 0 {name=C4P model=cap_cmim w=1.285u l=1.285u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 640 1090 0 0 {name=C4A model=cap_cmim w=1.38u l=1.38u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 800 1090 0 0 {name=C4B model=cap_cmim w=1.38u l=1.38u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 960 1090 0 0 {name=C4C model=cap_cmim w=1.38u l=1.38u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 1120 1090 0 0 {name=C4D model=cap_cmim w=1.38u l=1.38u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 1280 1090 0 0 {name=C4E model=cap_cmim w=1.38u l=1.38u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 1440 1090 0 0 {name=C4F model=cap_cmim w=1.38u l=1.38u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 1600 1090 0 0 {name=C4G model=cap_cmim w=1.38u l=1.38u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 1760 1090 0 0 {name=C4H model=cap_cmim w=1.38u l=1.38u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 640 1390 0 0 {name=C4I model=cap_cmim w=1.38u l=1.38u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 800 1390 0 0 {name=C4J model=cap_cmim w=1.38u l=1.38u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 960 1390 0 0 {name=C4K model=cap_cmim w=1.38u l=1.38u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 1120 1390 0 0 {name=C4L model=cap_cmim w=1.38u l=1.38u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 1280 1390 0 0 {name=C4M model=cap_cmim w=1.38u l=1.38u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 1440 1390 0 0 {name=C4N model=cap_cmim w=1.38u l=1.38u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 1600 1390 0 0 {name=C4O model=cap_cmim w=1.38u l=1.38u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 1760 1390 0 0 {name=C4P model=cap_cmim w=1.38u l=1.38u m=1 spiceprefix=X}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1740 1490 0 0 {name=MNS4 l=0.13u w=4.8u ng=32 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1760 1520 0 1 {name=l77 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 1720 1490 0 0 {name=l78 sig_type=std_logic lab=CODE4}
 C {capa.sym} 1820 1470 0 0 {name=CW11 m=1 value=1.6f footprint=1206 device="ceramic capacitor"}
 C {lab_pin.sym} 1820 1500 0 1 {name=l79 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/cap_cmim.sym} 1920 1690 0 0 {name=CHA model=cap_cmim w=6.28u l=6.28u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 1920 1690 0 0 {name=CHA model=cap_cmim w=6.1u l=6.1u m=1 spiceprefix=X}
 C {capa.sym} 2000 1770 0 0 {name=CW13 m=1 value=0.5f footprint=1206 device="ceramic capacitor"}
 C {lab_pin.sym} 2000 1800 0 1 {name=l91 sig_type=std_logic lab=VSS}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2060 1790 0 0 {name=MNHA l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
@@ -248,7 +251,7 @@ C {lab_pin.sym} 2040 1790 0 0 {name=l93 sig_type=std_logic lab=HI}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2060 1890 0 0 {name=MNHA0 l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 2080 1920 0 1 {name=l94 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 2040 1890 0 0 {name=l95 sig_type=std_logic lab=CODE0}
-C {sg13g2_pr/cap_cmim.sym} 2240 1690 0 0 {name=CHB model=cap_cmim w=8.91u l=8.91u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 2240 1690 0 0 {name=CHB model=cap_cmim w=8.66u l=8.66u m=1 spiceprefix=X}
 C {capa.sym} 2320 1770 0 0 {name=CW14 m=1 value=0.5f footprint=1206 device="ceramic capacitor"}
 C {lab_pin.sym} 2320 1800 0 1 {name=l96 sig_type=std_logic lab=VSS}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2380 1790 0 0 {name=MNHB l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
@@ -260,6 +263,40 @@ C {lab_pin.sym} 2360 1890 0 0 {name=l100 sig_type=std_logic lab=CODE1}
 C {lab_wire.sym} 340 300 0 0 {name=l101 sig_type=std_logic lab=RAMP}
 C {capa.sym} 280 1770 0 0 {name=CW15 m=1 value=2f footprint=1206 device="ceramic capacitor"}
 C {lab_pin.sym} 280 1800 0 1 {name=l102 sig_type=std_logic lab=VSS}
+C {sg13g2_pr/sg13_lv_pmos.sym} 320 -160 0 0 {name=MPW0 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 340 -190 0 1 {name=lt0f sig_type=std_logic lab=VDDC}
+C {lab_pin.sym} 300 -160 0 0 {name=lt0a sig_type=std_logic lab=TRIM0}
+C {lab_wire.sym} 340 -110 0 0 {name=lt0b sig_type=std_logic lab=ST0}
+C {sg13g2_pr/sg13_lv_pmos.sym} 320 -60 0 0 {name=MPT0 l=4u w=0.62u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 300 -60 0 0 {name=lt0c sig_type=std_logic lab=PB}
+C {lab_pin.sym} 370 -60 0 1 {name=lt0d sig_type=std_logic lab=VDDC}
+C {lab_pin.sym} 340 -30 0 1 {name=lt0e sig_type=std_logic lab=RAMP}
+C {sg13g2_pr/sg13_lv_pmos.sym} 440 -160 0 0 {name=MPW1 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 460 -190 0 1 {name=lt1f sig_type=std_logic lab=VDDC}
+C {lab_pin.sym} 420 -160 0 0 {name=lt1a sig_type=std_logic lab=TRIM1}
+C {lab_wire.sym} 460 -110 0 0 {name=lt1b sig_type=std_logic lab=ST1}
+C {sg13g2_pr/sg13_lv_pmos.sym} 440 -60 0 0 {name=MPT1 l=4u w=1.24u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 420 -60 0 0 {name=lt1c sig_type=std_logic lab=PB}
+C {lab_pin.sym} 490 -60 0 1 {name=lt1d sig_type=std_logic lab=VDDC}
+C {lab_pin.sym} 460 -30 0 1 {name=lt1e sig_type=std_logic lab=RAMP}
+C {sg13g2_pr/sg13_lv_pmos.sym} 560 -160 0 0 {name=MPW2 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 580 -190 0 1 {name=lt2f sig_type=std_logic lab=VDDC}
+C {lab_pin.sym} 540 -160 0 0 {name=lt2a sig_type=std_logic lab=TRIM2}
+C {lab_wire.sym} 580 -110 0 0 {name=lt2b sig_type=std_logic lab=ST2}
+C {sg13g2_pr/sg13_lv_pmos.sym} 560 -60 0 0 {name=MPT2 l=4u w=2.48u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 540 -60 0 0 {name=lt2c sig_type=std_logic lab=PB}
+C {lab_pin.sym} 610 -60 0 1 {name=lt2d sig_type=std_logic lab=VDDC}
+C {lab_pin.sym} 580 -30 0 1 {name=lt2e sig_type=std_logic lab=RAMP}
+T {trim units as in the one-shot, so tauP follows the trimmed tauN} 300 -240 0 0 0.18 0.18 {}
+C {capa.sym} 1370 3880 0 0 {name=CWS0 m=1 value=0.5f footprint=1206 device="ceramic capacitor"}
+C {lab_pin.sym} 1370 3850 0 0 {name=lws0a sig_type=std_logic lab=ST0}
+C {lab_pin.sym} 1370 3910 0 0 {name=lws0b sig_type=std_logic lab=VSS}
+C {capa.sym} 1480 3880 0 0 {name=CWS1 m=1 value=0.5f footprint=1206 device="ceramic capacitor"}
+C {lab_pin.sym} 1480 3850 0 0 {name=lws1a sig_type=std_logic lab=ST1}
+C {lab_pin.sym} 1480 3910 0 0 {name=lws1b sig_type=std_logic lab=VSS}
+C {capa.sym} 1590 3880 0 0 {name=CWS2 m=1 value=0.5f footprint=1206 device="ceramic capacitor"}
+C {lab_pin.sym} 1590 3850 0 0 {name=lws2a sig_type=std_logic lab=ST2}
+C {lab_pin.sym} 1590 3910 0 0 {name=lws2b sig_type=std_logic lab=VSS}
 N -100 140 -60 140 {lab=PB}
 N -60 140 20 140 {lab=PB}
 N 20 140 200 140 {lab=PB}
@@ -483,7 +520,7 @@ N 1320 2590 1320 2620 {lab=VSS}
 N 720 2990 720 3020 {lab=VSS}
 N 920 2990 920 3020 {lab=VSS}
 N 1120 2990 1120 3020 {lab=VSS}
-C {sg13g2_pr/cap_cmim.sym} 480 1690 0 0 {name=CJ1 model=cap_cmim w=1.57u l=1.57u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 480 1690 0 0 {name=CJ1 model=cap_cmim w=1.405u l=1.405u m=1 spiceprefix=X}
 C {lab_wire.sym} 520 1720 0 0 {name=l301 sig_type=std_logic lab=J1}
 C {capa.sym} 560 1770 0 0 {name=CWJ1 m=1 value=0.5f footprint=1206 device="ceramic capacitor"}
 C {lab_pin.sym} 560 1800 0 1 {name=l302 sig_type=std_logic lab=VSS}
@@ -502,7 +539,7 @@ C {lab_pin.sym} 1320 1820 0 1 {name=l310 sig_type=std_logic lab=VSS}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1500 1790 0 0 {name=MNJ1_4 l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1480 1790 0 0 {name=l311 sig_type=std_logic lab=CODE4}
 C {lab_pin.sym} 1520 1820 0 1 {name=l312 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/cap_cmim.sym} 480 2090 0 0 {name=CJ2 model=cap_cmim w=1.87u l=1.87u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 480 2090 0 0 {name=CJ2 model=cap_cmim w=1.72u l=1.72u m=1 spiceprefix=X}
 C {lab_wire.sym} 520 2120 0 0 {name=l313 sig_type=std_logic lab=J2}
 C {capa.sym} 560 2170 0 0 {name=CWJ2 m=1 value=0.5f footprint=1206 device="ceramic capacitor"}
 C {lab_pin.sym} 560 2200 0 1 {name=l314 sig_type=std_logic lab=VSS}
@@ -518,7 +555,7 @@ C {lab_pin.sym} 1120 2220 0 1 {name=l320 sig_type=std_logic lab=VSS}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1300 2190 0 0 {name=MNJ2_4 l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1280 2190 0 0 {name=l321 sig_type=std_logic lab=CODE4}
 C {lab_pin.sym} 1320 2220 0 1 {name=l322 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/cap_cmim.sym} 480 2490 0 0 {name=CJ3 model=cap_cmim w=2.36u l=2.36u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 480 2490 0 0 {name=CJ3 model=cap_cmim w=2.215u l=2.215u m=1 spiceprefix=X}
 C {lab_wire.sym} 520 2520 0 0 {name=l323 sig_type=std_logic lab=J3}
 C {capa.sym} 560 2570 0 0 {name=CWJ3 m=1 value=0.5f footprint=1206 device="ceramic capacitor"}
 C {lab_pin.sym} 560 2600 0 1 {name=l324 sig_type=std_logic lab=VSS}
@@ -537,7 +574,7 @@ C {lab_pin.sym} 1120 2620 0 1 {name=l332 sig_type=std_logic lab=VSS}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1300 2590 0 0 {name=MNJ3_4 l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1280 2590 0 0 {name=l333 sig_type=std_logic lab=CODE4}
 C {lab_pin.sym} 1320 2620 0 1 {name=l334 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/cap_cmim.sym} 480 2890 0 0 {name=CJ4 model=cap_cmim w=2.86u l=2.86u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 480 2890 0 0 {name=CJ4 model=cap_cmim w=2.715u l=2.715u m=1 spiceprefix=X}
 C {lab_wire.sym} 520 2920 0 0 {name=l335 sig_type=std_logic lab=J4}
 C {capa.sym} 560 2970 0 0 {name=CWJ4 m=1 value=0.5f footprint=1206 device="ceramic capacitor"}
 C {lab_pin.sym} 560 3000 0 1 {name=l336 sig_type=std_logic lab=VSS}
@@ -550,7 +587,7 @@ C {lab_pin.sym} 920 3020 0 1 {name=l340 sig_type=std_logic lab=VSS}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1100 2990 0 0 {name=MNJ4_4 l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1080 2990 0 0 {name=l341 sig_type=std_logic lab=CODE4}
 C {lab_pin.sym} 1120 3020 0 1 {name=l342 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/cap_cmim.sym} 480 3290 0 0 {name=CJ5 model=cap_cmim w=3.57u l=3.57u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 480 3290 0 0 {name=CJ5 model=cap_cmim w=3.555u l=3.555u m=1 spiceprefix=X}
 C {lab_wire.sym} 520 3320 0 0 {name=l343 sig_type=std_logic lab=J5}
 C {capa.sym} 560 3370 0 0 {name=CWJ5 m=1 value=0.5f footprint=1206 device="ceramic capacitor"}
 C {lab_pin.sym} 560 3400 0 1 {name=l344 sig_type=std_logic lab=VSS}
@@ -648,3 +685,12 @@ N 1120 3390 1120 3420 {lab=VSS}
 N 1120 3320 1320 3320 {lab=J5}
 N 1320 3320 1320 3360 {lab=J5}
 N 1320 3390 1320 3420 {lab=VSS}
+N 340 -160 340 -190 {lab=VDDC}
+N 340 -130 340 -90 {lab=ST0}
+N 340 -60 370 -60 {lab=VDDC}
+N 460 -160 460 -190 {lab=VDDC}
+N 460 -130 460 -90 {lab=ST1}
+N 460 -60 490 -60 {lab=VDDC}
+N 580 -160 580 -190 {lab=VDDC}
+N 580 -130 580 -90 {lab=ST2}
+N 580 -60 610 -60 {lab=VDDC}

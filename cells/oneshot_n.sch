@@ -8,12 +8,12 @@ T {----------------------------------------------------------------
 oneshot_n.sch   nFET on-time one-shot
 ----------------------------------------------------------------} -600 -400 0 0 0.35 0.35 {}
 T {Charge source, ramp and trim} -60 -240 0 0 0.3 0.3 {}
-T {x25 of the shared 20 nA bias, 0.5 uA} -60 -200 0 0 0.18 0.18 {}
+T {base, 7 of the 10 fingers that give 0.55 uA at trim 4} -60 -200 0 0 0.18 0.18 {}
 T {switch, minimum L} -200 40 0 0 0.18 0.18 {}
 T {empties the ramp} -200 240 0 0 0.18 0.18 {}
-T {0.9 pF, tauN at trim 0} 60 290 0 0 0.18 0.18 {}
-T {binary trim steps of about 2.5%, 5% and 10%} 240 80 0 0 0.18 0.18 {}
-T {1 um switches, small against the caps} 240 100 0 0 0.18 0.18 {}
+T {1.5 pF, tauN 1.35 us at trim 4} 60 290 0 0 0.18 0.18 {}
+T {trim units of 1, 2 and 4 fingers, each 10% of the trim-4 current, on while its bit is low} 230 150 0 0 0.18 0.18 {}
+T {source switches, 1 um, under 1 mV of drop} 230 170 0 0 0.18 0.18 {}
 T {Trip} 560 -240 0 0 0.3 0.3 {}
 T {fills the ramp once the trip starts} 460 -200 0 0 0.18 0.18 {}
 T {L 0.5 um, a clean slow trip} 660 290 0 0 0.18 0.18 {}
@@ -40,7 +40,7 @@ C {iopin.sym} -600 100 0 0 {name=p10 lab=VDDC}
 C {iopin.sym} -600 140 0 0 {name=p11 lab=VSS}
 C {lab_pin.sym} -100 -100 0 0 {name=l1 sig_type=std_logic lab=VDDC}
 C {lab_pin.sym} -100 400 0 0 {name=l2 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 -40 0 0 {name=MPC l=4u w=7.5u ng=5 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 -40 0 0 {name=MPC l=4u w=4.34u ng=7 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} -20 -40 0 0 {name=l3 sig_type=std_logic lab=PB}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 60 0 0 {name=MPS l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} -20 60 0 0 {name=l4 sig_type=std_logic lab=RSTT}
@@ -48,19 +48,7 @@ C {lab_pin.sym} 50 60 0 1 {name=l5 sig_type=std_logic lab=VDDC}
 C {lab_wire.sym} -30 -10 0 0 {name=l6 sig_type=std_logic lab=CHG}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 220 0 0 {name=MNR l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} -20 220 0 0 {name=l7 sig_type=std_logic lab=RSTT}
-C {sg13g2_pr/cap_cmim.sym} 120 200 0 0 {name=CT model=cap_cmim w=24.6u l=24.6u m=1 spiceprefix=X}
-C {sg13g2_pr/cap_cmim.sym} 240 200 0 0 {name=CT0 model=cap_cmim w=10.07u l=10.07u m=1 spiceprefix=X}
-C {sg13g2_pr/sg13_lv_nmos.sym} 220 300 0 0 {name=MNT0 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 200 300 0 0 {name=l8 sig_type=std_logic lab=TRIM0}
-C {lab_wire.sym} 240 250 0 0 {name=l9 sig_type=std_logic lab=TB0}
-C {sg13g2_pr/cap_cmim.sym} 360 200 0 0 {name=CT1 model=cap_cmim w=14.24u l=14.24u m=1 spiceprefix=X}
-C {sg13g2_pr/sg13_lv_nmos.sym} 340 300 0 0 {name=MNT1 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 320 300 0 0 {name=l10 sig_type=std_logic lab=TRIM1}
-C {lab_wire.sym} 360 250 0 0 {name=l11 sig_type=std_logic lab=TB1}
-C {sg13g2_pr/cap_cmim.sym} 480 200 0 0 {name=CT2 model=cap_cmim w=20.08u l=20.08u m=1 spiceprefix=X}
-C {sg13g2_pr/sg13_lv_nmos.sym} 460 300 0 0 {name=MNT2 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 440 300 0 0 {name=l12 sig_type=std_logic lab=TRIM2}
-C {lab_wire.sym} 480 250 0 0 {name=l13 sig_type=std_logic lab=TB2}
+C {sg13g2_pr/cap_cmim.sym} 120 200 0 0 {name=CT model=cap_cmim w=31.8u l=31.8u m=1 spiceprefix=X}
 C {sg13g2_pr/sg13_lv_pmos.sym} 560 -40 0 0 {name=MPFB l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 540 -40 0 0 {name=l14 sig_type=std_logic lab=TRIPB}
 C {lab_wire.sym} 580 130 0 0 {name=l15 sig_type=std_logic lab=T}
@@ -154,13 +142,13 @@ C {capa.sym} 710 580 0 0 {name=CW7 m=1 value=0.5f footprint=1206 device="ceramic
 C {lab_pin.sym} 710 550 0 0 {name=l69 sig_type=std_logic lab=NONB}
 C {lab_pin.sym} 710 610 0 0 {name=l70 sig_type=std_logic lab=VSS}
 C {capa.sym} 820 580 0 0 {name=CW8 m=1 value=0.5f footprint=1206 device="ceramic capacitor"}
-C {lab_pin.sym} 820 550 0 0 {name=l71 sig_type=std_logic lab=TB0}
+C {lab_pin.sym} 820 550 0 0 {name=l71 sig_type=std_logic lab=ST0}
 C {lab_pin.sym} 820 610 0 0 {name=l72 sig_type=std_logic lab=VSS}
 C {capa.sym} 930 580 0 0 {name=CW9 m=1 value=0.5f footprint=1206 device="ceramic capacitor"}
-C {lab_pin.sym} 930 550 0 0 {name=l73 sig_type=std_logic lab=TB1}
+C {lab_pin.sym} 930 550 0 0 {name=l73 sig_type=std_logic lab=ST1}
 C {lab_pin.sym} 930 610 0 0 {name=l74 sig_type=std_logic lab=VSS}
 C {capa.sym} 1040 580 0 0 {name=CW10 m=1 value=0.5f footprint=1206 device="ceramic capacitor"}
-C {lab_pin.sym} 1040 550 0 0 {name=l75 sig_type=std_logic lab=TB2}
+C {lab_pin.sym} 1040 550 0 0 {name=l75 sig_type=std_logic lab=ST2}
 C {lab_pin.sym} 1040 610 0 0 {name=l76 sig_type=std_logic lab=VSS}
 C {capa.sym} 1150 580 0 0 {name=CWT m=1 value=2f footprint=1206 device="ceramic capacitor"}
 C {lab_pin.sym} 1150 550 0 0 {name=l77 sig_type=std_logic lab=T}
@@ -168,6 +156,27 @@ C {lab_pin.sym} 1150 610 0 0 {name=l78 sig_type=std_logic lab=VSS}
 C {capa.sym} 1260 580 0 0 {name=CWN m=1 value=1f footprint=1206 device="ceramic capacitor"}
 C {lab_pin.sym} 1260 550 0 0 {name=l79 sig_type=std_logic lab=NON}
 C {lab_pin.sym} 1260 610 0 0 {name=l80 sig_type=std_logic lab=VSS}
+C {sg13g2_pr/sg13_lv_pmos.sym} 240 -40 0 0 {name=MPW0 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 220 -40 0 0 {name=lt0a sig_type=std_logic lab=TRIM0}
+C {lab_wire.sym} 260 10 0 0 {name=lt0b sig_type=std_logic lab=ST0}
+C {sg13g2_pr/sg13_lv_pmos.sym} 240 60 0 0 {name=MPT0 l=4u w=0.62u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 220 60 0 0 {name=lt0c sig_type=std_logic lab=PB}
+C {lab_pin.sym} 290 60 0 1 {name=lt0d sig_type=std_logic lab=VDDC}
+C {lab_pin.sym} 260 90 0 1 {name=lt0e sig_type=std_logic lab=CHG}
+C {sg13g2_pr/sg13_lv_pmos.sym} 360 -40 0 0 {name=MPW1 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 340 -40 0 0 {name=lt1a sig_type=std_logic lab=TRIM1}
+C {lab_wire.sym} 380 10 0 0 {name=lt1b sig_type=std_logic lab=ST1}
+C {sg13g2_pr/sg13_lv_pmos.sym} 360 60 0 0 {name=MPT1 l=4u w=1.24u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 340 60 0 0 {name=lt1c sig_type=std_logic lab=PB}
+C {lab_pin.sym} 410 60 0 1 {name=lt1d sig_type=std_logic lab=VDDC}
+C {lab_pin.sym} 380 90 0 1 {name=lt1e sig_type=std_logic lab=CHG}
+C {sg13g2_pr/sg13_lv_pmos.sym} 480 -40 0 0 {name=MPW2 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 460 -40 0 0 {name=lt2a sig_type=std_logic lab=TRIM2}
+C {lab_wire.sym} 500 10 0 0 {name=lt2b sig_type=std_logic lab=ST2}
+C {sg13g2_pr/sg13_lv_pmos.sym} 480 60 0 0 {name=MPT2 l=4u w=2.48u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 460 60 0 0 {name=lt2c sig_type=std_logic lab=PB}
+C {lab_pin.sym} 530 60 0 1 {name=lt2d sig_type=std_logic lab=VDDC}
+C {lab_pin.sym} 500 90 0 1 {name=lt2e sig_type=std_logic lab=CHG}
 N -100 -100 3000 -100 {lab=VDDC}
 N -100 400 3000 400 {lab=VSS}
 N 20 -40 20 -70 {lab=VDDC}
@@ -183,20 +192,8 @@ N 20 130 120 130 {lab=T}
 N 120 130 120 170 {lab=T}
 N 120 230 120 400 {lab=VSS}
 N 120 130 240 130 {lab=T}
-N 240 130 240 170 {lab=T}
-N 240 300 240 330 {lab=VSS}
-N 240 330 240 400 {lab=VSS}
-N 240 230 240 270 {lab=TB0}
 N 240 130 360 130 {lab=T}
-N 360 130 360 170 {lab=T}
-N 360 300 360 330 {lab=VSS}
-N 360 330 360 400 {lab=VSS}
-N 360 230 360 270 {lab=TB1}
 N 360 130 480 130 {lab=T}
-N 480 130 480 170 {lab=T}
-N 480 300 480 330 {lab=VSS}
-N 480 330 480 400 {lab=VSS}
-N 480 230 480 270 {lab=TB2}
 N 580 -40 580 -70 {lab=VDDC}
 N 580 -70 580 -100 {lab=VDDC}
 N 480 130 580 130 {lab=T}
@@ -315,3 +312,15 @@ N 2420 200 2440 200 {lab=NONB}
 N 2480 -10 2480 80 {lab=NON}
 N 2480 80 2480 170 {lab=NON}
 N 2480 80 2560 80 {lab=NON}
+N 260 -40 260 -70 {lab=VDDC}
+N 260 -70 260 -100 {lab=VDDC}
+N 260 -10 260 30 {lab=ST0}
+N 260 60 290 60 {lab=VDDC}
+N 380 -40 380 -70 {lab=VDDC}
+N 380 -70 380 -100 {lab=VDDC}
+N 380 -10 380 30 {lab=ST1}
+N 380 60 410 60 {lab=VDDC}
+N 500 -40 500 -70 {lab=VDDC}
+N 500 -70 500 -100 {lab=VDDC}
+N 500 -10 500 30 {lab=ST2}
+N 500 60 530 60 {lab=VDDC}

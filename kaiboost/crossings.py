@@ -32,14 +32,16 @@ FIGURES = {
 }
 
 
-# Whole-converter cases: tauN short against a low rail, at the middle trim
-# code and at the code a trim at test would set, and the trim one step short
-# at slow_cold, each at 200 mV for 40 cycles
-CONVERTER = [
-    ("ff_low_hot", {}),
-    ("ff_low_hot", {"trim": 7}),
-    ("slow_cold", {"trim": 3}),
-]
+# Whole-converter cases. The rail and temperature grid runs each family of
+# devices and passives with the trim that a test at 1.2 V and 27 C sets for
+# it (oneshot bench: 4 at typical, 1 for slow_cold's and 6 for fast_hot's).
+# Fast devices at the low rail and hot also run at the middle trim code, and
+# slow_cold with the trim one step short.
+TEST_TRIM = {"typical": 4, "slow_cold": 1, "fast_hot": 6}
+GRID = [(vdd, temp) for vdd in (1.08, 1.32) for temp in (0, 70)]
+CONVERTER = [(corner, {"vdd": vdd, "temp": temp, "trim": trim})
+             for corner, trim in TEST_TRIM.items() for vdd, temp in GRID]
+CONVERTER += [("ff_low_hot", {}), ("slow_cold", {"trim": 3})]
 CONVERTER_FIGURES = ["efficiency_pct", "residual_pct", "residual_before_pct", "settle_cycles",
                      "code_last", "rail_drift_mv", "cpu_per_cycle_s"]
 
@@ -148,9 +150,10 @@ def main():
         found = converter(arguments.cores)
         lines = ["boost", "-----", "",
                  f"The whole converter ran at 200 mV for 40 cycles on commit {source} in the cases below "
-                 "(`signoff sim signoff/crossings.toml boost --corner C --at voc=0.2 --at cycles=40`, with "
-                 "--at trim=3 for the trim one step short at slow_cold and --at trim=7 for the code a trim at test "
-                 "would set at ff, 1.08 V, 70 C).", ""]
+                 "(`signoff sim signoff/crossings.toml boost --corner C --at voc=0.2 --at cycles=40` with the "
+                 "settings that each case names). A case that names vdd or temp keeps the devices and passives of "
+                 "its corner, and the trim is the one that a test at 1.2 V and 27 C sets for them, unless the case "
+                 "is ff_low_hot at the middle code or slow_cold with the trim one step short.", ""]
         lines += table("boost", found, CONVERTER_FIGURES, list(found))
         (sections / "boost.section").write_text("\n".join(lines + [""]))
         print(f"crossings: boost ran in {sum(bool(figures) for figures in found.values())} of {len(found)} cases")

@@ -11,7 +11,7 @@
 
 Xbias    PB RDY VDDC VSS bias
 Xoneshot CLK EN RST_N TRIM0 TRIM1 TRIM2 PB RDY NON VDDC VSS oneshot_n
-Xladder  NON CODE0 CODE1 CODE2 CODE3 CODE4 PB RDY PON VDDC VSS ladder_p
+Xladder  NON CODE0 CODE1 CODE2 CODE3 CODE4 TRIM0 TRIM1 TRIM2 PB RDY PON VDDC VSS ladder_p
 Xdead    NON PON GN GP NDRV PDRV STROBE VDDC VSS deadtime
 
 * ---------------------------------------------------------------------------
