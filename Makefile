@@ -106,6 +106,7 @@ boost: setup netlist logic layout merged
 test: setup netlist logic layout merged
 	$(PYTHON) -m pytest -q tests
 	for cell in $(DRAWN); do signoff run signoff/$$cell.toml || exit 1; done
+	signoff run signoff/mixed.toml
 	signoff run $(CONFIG)
 
 # ---------------------------------------------------------------------------

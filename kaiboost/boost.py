@@ -31,6 +31,7 @@ CODE_OHM      = 3e3       # output resistance of a kit buffer on a code line
 STRESS_VOLTS  = 1.65      # thin-oxide rating on node X
 MAX_STEP      = 1e-6      # explicit, as ngspice would cap it at the print step
 FINE_STEP     = 10e-9     # time grid while the converter switches
+MID_STEP      = 20e-9     # time grid where a trimmed tauN can end
 COARSE_STEP   = 50e-9     # time grid along the one-shot's ramp
 LOAD_GUESS    = 0.7       # efficiency assumed when sizing the load
 LOAD_FLOOR_V  = 0.08      # no load below this open-circuit voltage
@@ -49,11 +50,15 @@ CONVERTER_OPTIONS = ["", "rshunt=1e12", "gmin=1e-10", "method=trap"]
 # Solver settings of the logic's energy run, tried in turn
 LOGIC_OPTIONS = ["", "rshunt=1e12", "method=trap", "reltol=1e-3"]
 
-# Grid windows after each rising clock edge: start, stop, step
+# Grid windows after each rising clock edge: start, stop, step. The 20 ns
+# windows carry the nFET turn-off and the pFET pulse where tauN ends at
+# 0.75 or 2.4 us, with the passives set against the transistors.
 GRID = [
     (-20e-9,  200e-9,   FINE_STEP),     # rising edge and nFET turn-on
-    (200e-9,  1.05e-6,  COARSE_STEP),   # one-shot ramp
+    (200e-9,  0.7e-6,   COARSE_STEP),   # one-shot ramp
+    (0.7e-6,  1.05e-6,  MID_STEP),      # short tauN
     (1.05e-6, 2.0e-6,   FINE_STEP),     # nFET turn-off, pFET pulse, strobe
+    (2.0e-6,  2.8e-6,   MID_STEP),      # long tauN
     (PERIOD / 2 - 20e-9, PERIOD / 2 + 100e-9, FINE_STEP),   # falling edge and code step
 ]
 
