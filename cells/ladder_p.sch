@@ -42,7 +42,7 @@ T {minimum logic} 4035 652 0 0 0.18 0.18 {}
 T {minimum logic} 4055 172 0 0 0.18 0.18 {}
 T {minimum logic} 4055 292 0 0 0.18 0.18 {}
 T {Code capacitors} -160 360 0 0 0.3 0.3 {}
-T {Each fine unit is a cap_cmim of 1.38u square, one fine step.} -160 400 0 0 0.18 0.18 {}
+T {Each fine unit is a cap_cmim of 1.46u square, one fine step.} -160 400 0 0 0.18 0.18 {}
 T {Switch fingers and plate loads scale with the bank, so an off bank is a gain error, not a step error.} -160 420 0 0 0.18 0.18 {}
 T {bank 0, 1 unit} 630 430 0 0 0.18 0.18 {}
 T {2 fingers, in step with the bank} 580 638 0 0 0.18 0.18 {}
@@ -186,57 +186,57 @@ C {lab_pin.sym} 4000 330 0 1 {name=l61 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 4180 240 0 1 {name=l62 sig_type=std_logic lab=HI}
 C {capa.sym} 4100 300 0 0 {name=CW6 m=1 value=0.5f footprint=1206 device="ceramic capacitor"}
 C {lab_pin.sym} 4100 330 0 1 {name=l63 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/cap_cmim.sym} 640 490 0 0 {name=C0 model=cap_cmim w=1.38u l=1.38u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 640 490 0 0 {name=C0 model=cap_cmim w=1.46u l=1.46u m=1 spiceprefix=X}
 C {sg13g2_pr/sg13_lv_nmos.sym} 620 590 0 0 {name=MNS0 l=0.13u w=0.3u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 640 620 0 1 {name=l65 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 600 590 0 0 {name=l66 sig_type=std_logic lab=CODE0}
 C {capa.sym} 700 570 0 0 {name=CW7 m=1 value=0.1f footprint=1206 device="ceramic capacitor"}
 C {lab_pin.sym} 700 600 0 1 {name=l67 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/cap_cmim.sym} 800 490 0 0 {name=C1A model=cap_cmim w=1.38u l=1.38u m=1 spiceprefix=X}
-C {sg13g2_pr/cap_cmim.sym} 960 490 0 0 {name=C1B model=cap_cmim w=1.38u l=1.38u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 800 490 0 0 {name=C1A model=cap_cmim w=1.46u l=1.46u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 960 490 0 0 {name=C1B model=cap_cmim w=1.46u l=1.46u m=1 spiceprefix=X}
 C {sg13g2_pr/sg13_lv_nmos.sym} 940 590 0 0 {name=MNS1 l=0.13u w=0.6u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 960 620 0 1 {name=l68 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 920 590 0 0 {name=l69 sig_type=std_logic lab=CODE1}
 C {capa.sym} 1020 570 0 0 {name=CW8 m=1 value=0.2f footprint=1206 device="ceramic capacitor"}
 C {lab_pin.sym} 1020 600 0 1 {name=l70 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/cap_cmim.sym} 1120 490 0 0 {name=C2A model=cap_cmim w=1.38u l=1.38u m=1 spiceprefix=X}
-C {sg13g2_pr/cap_cmim.sym} 1280 490 0 0 {name=C2B model=cap_cmim w=1.38u l=1.38u m=1 spiceprefix=X}
-C {sg13g2_pr/cap_cmim.sym} 1440 490 0 0 {name=C2C model=cap_cmim w=1.38u l=1.38u m=1 spiceprefix=X}
-C {sg13g2_pr/cap_cmim.sym} 1600 490 0 0 {name=C2D model=cap_cmim w=1.38u l=1.38u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 1120 490 0 0 {name=C2A model=cap_cmim w=1.46u l=1.46u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 1280 490 0 0 {name=C2B model=cap_cmim w=1.46u l=1.46u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 1440 490 0 0 {name=C2C model=cap_cmim w=1.46u l=1.46u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 1600 490 0 0 {name=C2D model=cap_cmim w=1.46u l=1.46u m=1 spiceprefix=X}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1580 590 0 0 {name=MNS2 l=0.13u w=1.2u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1600 620 0 1 {name=l71 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 1560 590 0 0 {name=l72 sig_type=std_logic lab=CODE2}
 C {capa.sym} 1660 570 0 0 {name=CW9 m=1 value=0.4f footprint=1206 device="ceramic capacitor"}
 C {lab_pin.sym} 1660 600 0 1 {name=l73 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/cap_cmim.sym} 640 790 0 0 {name=C3A model=cap_cmim w=1.38u l=1.38u m=1 spiceprefix=X}
-C {sg13g2_pr/cap_cmim.sym} 800 790 0 0 {name=C3B model=cap_cmim w=1.38u l=1.38u m=1 spiceprefix=X}
-C {sg13g2_pr/cap_cmim.sym} 960 790 0 0 {name=C3C model=cap_cmim w=1.38u l=1.38u m=1 spiceprefix=X}
-C {sg13g2_pr/cap_cmim.sym} 1120 790 0 0 {name=C3D model=cap_cmim w=1.38u l=1.38u m=1 spiceprefix=X}
-C {sg13g2_pr/cap_cmim.sym} 1280 790 0 0 {name=C3E model=cap_cmim w=1.38u l=1.38u m=1 spiceprefix=X}
-C {sg13g2_pr/cap_cmim.sym} 1440 790 0 0 {name=C3F model=cap_cmim w=1.38u l=1.38u m=1 spiceprefix=X}
-C {sg13g2_pr/cap_cmim.sym} 1600 790 0 0 {name=C3G model=cap_cmim w=1.38u l=1.38u m=1 spiceprefix=X}
-C {sg13g2_pr/cap_cmim.sym} 1760 790 0 0 {name=C3H model=cap_cmim w=1.38u l=1.38u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 640 790 0 0 {name=C3A model=cap_cmim w=1.46u l=1.46u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 800 790 0 0 {name=C3B model=cap_cmim w=1.46u l=1.46u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 960 790 0 0 {name=C3C model=cap_cmim w=1.46u l=1.46u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 1120 790 0 0 {name=C3D model=cap_cmim w=1.46u l=1.46u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 1280 790 0 0 {name=C3E model=cap_cmim w=1.46u l=1.46u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 1440 790 0 0 {name=C3F model=cap_cmim w=1.46u l=1.46u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 1600 790 0 0 {name=C3G model=cap_cmim w=1.46u l=1.46u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 1760 790 0 0 {name=C3H model=cap_cmim w=1.46u l=1.46u m=1 spiceprefix=X}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1740 890 0 0 {name=MNS3 l=0.13u w=2.4u ng=16 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1760 920 0 1 {name=l74 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 1720 890 0 0 {name=l75 sig_type=std_logic lab=CODE3}
 C {capa.sym} 1820 870 0 0 {name=CW10 m=1 value=0.8f footprint=1206 device="ceramic capacitor"}
 C {lab_pin.sym} 1820 900 0 1 {name=l76 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/cap_cmim.sym} 640 1090 0 0 {name=C4A model=cap_cmim w=1.38u l=1.38u m=1 spiceprefix=X}
-C {sg13g2_pr/cap_cmim.sym} 800 1090 0 0 {name=C4B model=cap_cmim w=1.38u l=1.38u m=1 spiceprefix=X}
-C {sg13g2_pr/cap_cmim.sym} 960 1090 0 0 {name=C4C model=cap_cmim w=1.38u l=1.38u m=1 spiceprefix=X}
-C {sg13g2_pr/cap_cmim.sym} 1120 1090 0 0 {name=C4D model=cap_cmim w=1.38u l=1.38u m=1 spiceprefix=X}
-C {sg13g2_pr/cap_cmim.sym} 1280 1090 0 0 {name=C4E model=cap_cmim w=1.38u l=1.38u m=1 spiceprefix=X}
-C {sg13g2_pr/cap_cmim.sym} 1440 1090 0 0 {name=C4F model=cap_cmim w=1.38u l=1.38u m=1 spiceprefix=X}
-C {sg13g2_pr/cap_cmim.sym} 1600 1090 0 0 {name=C4G model=cap_cmim w=1.38u l=1.38u m=1 spiceprefix=X}
-C {sg13g2_pr/cap_cmim.sym} 1760 1090 0 0 {name=C4H model=cap_cmim w=1.38u l=1.38u m=1 spiceprefix=X}
-C {sg13g2_pr/cap_cmim.sym} 640 1390 0 0 {name=C4I model=cap_cmim w=1.38u l=1.38u m=1 spiceprefix=X}
-C {sg13g2_pr/cap_cmim.sym} 800 1390 0 0 {name=C4J model=cap_cmim w=1.38u l=1.38u m=1 spiceprefix=X}
-C {sg13g2_pr/cap_cmim.sym} 960 1390 0 0 {name=C4K model=cap_cmim w=1.38u l=1.38u m=1 spiceprefix=X}
-C {sg13g2_pr/cap_cmim.sym} 1120 1390 0 0 {name=C4L model=cap_cmim w=1.38u l=1.38u m=1 spiceprefix=X}
-C {sg13g2_pr/cap_cmim.sym} 1280 1390 0 0 {name=C4M model=cap_cmim w=1.38u l=1.38u m=1 spiceprefix=X}
-C {sg13g2_pr/cap_cmim.sym} 1440 1390 0 0 {name=C4N model=cap_cmim w=1.38u l=1.38u m=1 spiceprefix=X}
-C {sg13g2_pr/cap_cmim.sym} 1600 1390 0 0 {name=C4O model=cap_cmim w=1.38u l=1.38u m=1 spiceprefix=X}
-C {sg13g2_pr/cap_cmim.sym} 1760 1390 0 0 {name=C4P model=cap_cmim w=1.38u l=1.38u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 640 1090 0 0 {name=C4A model=cap_cmim w=1.46u l=1.46u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 800 1090 0 0 {name=C4B model=cap_cmim w=1.46u l=1.46u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 960 1090 0 0 {name=C4C model=cap_cmim w=1.46u l=1.46u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 1120 1090 0 0 {name=C4D model=cap_cmim w=1.46u l=1.46u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 1280 1090 0 0 {name=C4E model=cap_cmim w=1.46u l=1.46u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 1440 1090 0 0 {name=C4F model=cap_cmim w=1.46u l=1.46u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 1600 1090 0 0 {name=C4G model=cap_cmim w=1.46u l=1.46u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 1760 1090 0 0 {name=C4H model=cap_cmim w=1.46u l=1.46u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 640 1390 0 0 {name=C4I model=cap_cmim w=1.46u l=1.46u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 800 1390 0 0 {name=C4J model=cap_cmim w=1.46u l=1.46u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 960 1390 0 0 {name=C4K model=cap_cmim w=1.46u l=1.46u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 1120 1390 0 0 {name=C4L model=cap_cmim w=1.46u l=1.46u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 1280 1390 0 0 {name=C4M model=cap_cmim w=1.46u l=1.46u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 1440 1390 0 0 {name=C4N model=cap_cmim w=1.46u l=1.46u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 1600 1390 0 0 {name=C4O model=cap_cmim w=1.46u l=1.46u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 1760 1390 0 0 {name=C4P model=cap_cmim w=1.46u l=1.46u m=1 spiceprefix=X}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1740 1490 0 0 {name=MNS4 l=0.13u w=4.8u ng=32 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1760 1520 0 1 {name=l77 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 1720 1490 0 0 {name=l78 sig_type=std_logic lab=CODE4}
@@ -520,7 +520,7 @@ N 1320 2590 1320 2620 {lab=VSS}
 N 720 2990 720 3020 {lab=VSS}
 N 920 2990 920 3020 {lab=VSS}
 N 1120 2990 1120 3020 {lab=VSS}
-C {sg13g2_pr/cap_cmim.sym} 480 1690 0 0 {name=CJ1 model=cap_cmim w=1.405u l=1.405u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 480 1690 0 0 {name=CJ1 model=cap_cmim w=1.325u l=1.325u m=1 spiceprefix=X}
 C {lab_wire.sym} 520 1720 0 0 {name=l301 sig_type=std_logic lab=J1}
 C {capa.sym} 560 1770 0 0 {name=CWJ1 m=1 value=0.5f footprint=1206 device="ceramic capacitor"}
 C {lab_pin.sym} 560 1800 0 1 {name=l302 sig_type=std_logic lab=VSS}
@@ -539,7 +539,7 @@ C {lab_pin.sym} 1320 1820 0 1 {name=l310 sig_type=std_logic lab=VSS}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1500 1790 0 0 {name=MNJ1_4 l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1480 1790 0 0 {name=l311 sig_type=std_logic lab=CODE4}
 C {lab_pin.sym} 1520 1820 0 1 {name=l312 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/cap_cmim.sym} 480 2090 0 0 {name=CJ2 model=cap_cmim w=1.72u l=1.72u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 480 2090 0 0 {name=CJ2 model=cap_cmim w=1.65u l=1.65u m=1 spiceprefix=X}
 C {lab_wire.sym} 520 2120 0 0 {name=l313 sig_type=std_logic lab=J2}
 C {capa.sym} 560 2170 0 0 {name=CWJ2 m=1 value=0.5f footprint=1206 device="ceramic capacitor"}
 C {lab_pin.sym} 560 2200 0 1 {name=l314 sig_type=std_logic lab=VSS}
@@ -555,7 +555,7 @@ C {lab_pin.sym} 1120 2220 0 1 {name=l320 sig_type=std_logic lab=VSS}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1300 2190 0 0 {name=MNJ2_4 l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1280 2190 0 0 {name=l321 sig_type=std_logic lab=CODE4}
 C {lab_pin.sym} 1320 2220 0 1 {name=l322 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/cap_cmim.sym} 480 2490 0 0 {name=CJ3 model=cap_cmim w=2.215u l=2.215u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 480 2490 0 0 {name=CJ3 model=cap_cmim w=2.16u l=2.16u m=1 spiceprefix=X}
 C {lab_wire.sym} 520 2520 0 0 {name=l323 sig_type=std_logic lab=J3}
 C {capa.sym} 560 2570 0 0 {name=CWJ3 m=1 value=0.5f footprint=1206 device="ceramic capacitor"}
 C {lab_pin.sym} 560 2600 0 1 {name=l324 sig_type=std_logic lab=VSS}
@@ -574,7 +574,7 @@ C {lab_pin.sym} 1120 2620 0 1 {name=l332 sig_type=std_logic lab=VSS}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1300 2590 0 0 {name=MNJ3_4 l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1280 2590 0 0 {name=l333 sig_type=std_logic lab=CODE4}
 C {lab_pin.sym} 1320 2620 0 1 {name=l334 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/cap_cmim.sym} 480 2890 0 0 {name=CJ4 model=cap_cmim w=2.715u l=2.715u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 480 2890 0 0 {name=CJ4 model=cap_cmim w=2.67u l=2.67u m=1 spiceprefix=X}
 C {lab_wire.sym} 520 2920 0 0 {name=l335 sig_type=std_logic lab=J4}
 C {capa.sym} 560 2970 0 0 {name=CWJ4 m=1 value=0.5f footprint=1206 device="ceramic capacitor"}
 C {lab_pin.sym} 560 3000 0 1 {name=l336 sig_type=std_logic lab=VSS}
@@ -587,7 +587,7 @@ C {lab_pin.sym} 920 3020 0 1 {name=l340 sig_type=std_logic lab=VSS}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1100 2990 0 0 {name=MNJ4_4 l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1080 2990 0 0 {name=l341 sig_type=std_logic lab=CODE4}
 C {lab_pin.sym} 1120 3020 0 1 {name=l342 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/cap_cmim.sym} 480 3290 0 0 {name=CJ5 model=cap_cmim w=3.555u l=3.555u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 480 3290 0 0 {name=CJ5 model=cap_cmim w=3.52u l=3.52u m=1 spiceprefix=X}
 C {lab_wire.sym} 520 3320 0 0 {name=l343 sig_type=std_logic lab=J5}
 C {capa.sym} 560 3370 0 0 {name=CWJ5 m=1 value=0.5f footprint=1206 device="ceramic capacitor"}
 C {lab_pin.sym} 560 3400 0 1 {name=l344 sig_type=std_logic lab=VSS}

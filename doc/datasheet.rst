@@ -11,13 +11,24 @@ kaiboost datasheet
 
 kaiboost is a discontinuous-conduction boost converter that charges a 1 uF
 storage capacitor on the 1.08 to 1.32 V rail of a sensor chip from a
-thermoelectric generator of 500 ohm and 60 to 400 mV open circuit. It is built
-on IHP SG13G2 in sg13_lv devices. An nFET switch charges the external 10 uH
+thermoelectric generator of 500 ohm and 100 to 400 mV open circuit. 60 mV is
+a stretch case, whose net charge is negative at fast_hot. It is built on
+IHP SG13G2 in sg13_lv devices. An nFET switch charges the external 10 uH
 inductor for a fixed time tauN, and after a fixed dead time a pFET switch
 passes the inductor current to the output for a time tauP set by a 5-bit
 code. A comparator samples the switch node 2 ns after the pFET opens, and
 the calibration logic moves the code one step a cycle until the pFET opens at
-zero inductor current. Every block is powered from the storage rail.
+zero inductor current within one fine step, where the zero-current point
+lies in the fine segment of the code map. The residual row is held at
+200 mV. Toward 100 mV and 60 mV the point falls among the coarse codes 0
+to 4, and near 400 mV among the coarse codes 29 to 31, so the residual
+there is a share of a coarse step. Every block is powered from the storage
+rail.
+
+Every figure in this datasheet is run with 1 uF of input reservoir and
+10 mOhm of ESR at the generator terminals, which sets the input ripple, the
+zero-current code and how the search settles, and with a 20 kHz clock of
+50% duty cycle.
 
 2. Pins
 =======
@@ -31,10 +42,14 @@ LX        inout     switch node, to the inductor
 VOUT      inout     power output, to the storage capacitor
 VDDC      inout     control and gate-drive supply, to the storage capacitor
 VSS       inout     ground
-CLK       in        20 kHz clock; a cycle starts at each rising edge
+CLK       in        20 kHz clock, 50% duty in every figure; a cycle starts
+                    at each rising edge. CLK must stay high until the
+                    comparator has decided, because the code steps and the
+                    one-shot re-arms at the falling edge
 EN        in        high enables new cycles
 RST_N     in        low resets the one-shot, the ladder arming and the logic
-TRIM0..2  in        nFET on-time trim, 4 is the middle code
+TRIM0..2  in        on-time trim of both ramps, set at test; 4 is the
+                    middle code
 CODE0..4  in        pFET on-time code from the calibration logic
 EARLY     out       comparator decision: the pFET opened while current flowed
 DONE      out       the decision has resolved

@@ -345,3 +345,35 @@ plan's numbers, and the plan was fixed.
      - comparator_offset bench, extracted, 10 samples: 1.34 / 1.19 / 1.56
        mV sigma at typical / slow_cold / fast_hot and 1.40 mV at ff, 1.32 V,
        0 C; commutation_decisions 0 at every corner
+
+5. Review of the drawn build
+============================
+
+The drawn and extracted converter was reviewed away from the three
+sign-off corners, over process, passives, rail and temperature. The rows
+below are the findings that changed the design since.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 28 28
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run, result so far
+   * - E1
+     - Typical devices at 1.08 V dither between codes 28 and 29, 36.2% residual.
+     - high
+     - The trim sets both ramps' charge current, and the fine step grows to 0.00195.
+     - residual_low_rail 3.20%; rail and temperature grid in doc/crossings.rst
+   * - E2
+     - ss with bcs passives and ff with wcs: residual 19.2% and 27.4%.
+     - high
+     - None kept; three attempts in doc/failures.rst, 3.18.
+     - residual_mixed, signoff/mixed.toml (open)
+   * - E9
+     - Control and gate-drive figures read the merged nFET's 6.39 pC against 9.43 pC flat.
+     - medium
+     - Figures carry the 73 nW that the gate drive reads low.
+     - README and datasheet, Section 4

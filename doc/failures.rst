@@ -315,6 +315,19 @@ deck ran through, so the third setting is now gmin=1e-10. At 100 mV a
 gmin of 1e-10 on every junction can bear on about 1% of the stored power,
 and each run prints the setting it needed (solver_attempt).
 
+2.22 Time grid at a short or a long tauN
+----------------------------------------
+
+With the trims that a test sets for ss devices with bcs passives and for
+ff devices with wcs passives, tauN in the converter is about 0.8 and
+2.3 us, and the 24-cycle runs lost the time step in all four solver
+settings at 220.8 and 572.4 us, 0.81 and 2.40 us after a rising edge,
+where the nFET turns off outside the fine window of the time grid (1.05 to
+2.0 us). The grid now steps by 20 ns from 0.7 to 1.05 us and from 2.0 to
+2.8 us, and both runs finish at their first settings. A 24-cycle run at
+typical cost 17.5 against 16.7 CPU s a cycle, with the same codes and
+residual.
+
 3. Timing blocks
 ================
 
@@ -519,6 +532,87 @@ capacitance, and code 5, the first fine code, at 0.0596 (ladder bench,
 typical). The fine segment steps by 0.00164 up to code 28 at 0.0974, worst
 step 0.016 LSB, and holds its ratios four codes higher than before, so its
 top moved from 0.1045 to 0.0974. The ladder has 60 transistors.
+
+3.17 Code map short of the low rail
+-----------------------------------
+
+With typical devices at 1.08 V and 27 C the code walked from 16 to 28, the
+top of the fine segment, and dithered between 28 and 29 with 36.2%
+residual (signoff sim signoff/kaiboost.toml boost --corner typical --at
+vdd=1.08, 40 cycles). Code 28 still turned the pFET off with 3% forward
+current and code 29, a coarse step, 41% in reverse. The pFET time for zero
+current is close to an absolute 139 ns V over the rail, about 130 ns at
+1.08 V and 105 ns at 1.32 V, whatever the devices and tauN (24-cycle runs
+at 200 mV, signoff sim signoff/crossings.toml boost with --at vdd and
+temp). The ladder's time grew with the rail, because its ramp trips near
+half the rail, and followed the bias current, because the trim acted only
+on the one-shot's capacitor. At the middle trim code the settled code ran
+from 4/5 (ss with wcs passives at 1.32 V, 0 C, 22.5% residual) to 28/29
+(typical and ff devices at 1.08 V), past both ends of the 24 fine codes.
+
+A wider fine segment alone, with the unit grown from 1.285 to 1.42 um
+square (tauP / tauN step 0.00203 against 0.00164, ladder bench, typical),
+brought typical devices at 1.08 V to codes 24/25 with 2.59% residual. ss
+with wcs passives at 1.32 V, 0 C stayed at codes 4/5 (24.5%) and ff with
+bcs passives at 1.08 V, 70 C at 28/29 (26.2%), each with the trim that a
+test sets, because that trim did not move the ladder.
+
+The trim now switches units of the charge current in both ramps, so tauP
+follows the trimmed tauN. Each charge source is a base of seven fingers and
+units of one, two and four fingers behind source switches that the TRIM
+bits turn off, and the one-shot's ramp is a single MIM. Fingers of
+0.75 by 4 um gave 22% more current than the five 1.5 um fingers of before
+(tauN 1117 ns at the middle code, oneshot bench, typical). Ten fingers of
+1.5 by 10.3 um kept the old spread over the corners but lost the time step
+at the bias node Y in the oneshot bench at typical, and 0.62 by 4 um
+fingers give 1372 ns against 1364 ns. The same fingers ran the ladder 5.5%
+slower than its old source, and its units and jump plates were scaled to
+put the fine segment back.
+
+Over the rail and temperature grid (make crossings, 40 cycles, each family
+of devices and passives at the trim that a test sets) that map left ss
+devices with wcs passives at 1.08 V and 70 C dithering between 28 and 29
+with 29.3% residual, 1.5 codes short, while the lowest case, typical and
+fast devices at 1.32 V and 0 C, sat at codes 7 and 8. The fine unit grew
+to 1.46 um square, a step of 0.00219 (ladder bench, typical), with the jump
+plates cut by the same charge, so codes 0 to 5 keep their times and the
+top of the fine segment rises by three steps. Fast devices at 1.08 V and
+70 C with the test trim (6) settle between codes 25 and 26; at the middle
+trim code, 31% short of 1.35 us, they still dither between 28 and 29 with
+20.8% residual, so a die must be trimmed at test.
+
+3.18 Passives against transistors
+---------------------------------
+
+With ss devices at 1.08 V and 0 C and bcs passives, and with ff devices at
+1.32 V and 70 C and wcs passives, the bias current (a gate-source voltage
+over rhigh) and the MIM corners add instead of cancelling. tauN at 1.2 V
+and 27 C is then 666 and 2924 ns at the middle trim code, and the trims
+nearest 1.35 us give 913 ns (trim 7) and 2140 ns (trim 0) (oneshot bench,
+signoff/mixed.toml corners). The boost bench's time grid first lost the
+time step at both, because the nFET turned off outside its fine window
+(2.22). Three designs were run at the two corners, 200 mV, 24 cycles,
+each with the trims nearest 1.35 us (signoff sim signoff/mixed.toml boost).
+
+================================================ ================ ================
+Design                                           ss, bcs          ff, wcs
+================================================ ================ ================
+trim on both ramps, fine step 0.00195           19.2%, 28/29     27.4%, 2/3
+trim units doubled, 0.62 to 2.6 times the middle 2.26%, 13/14     15.5%, 4/5
+fine step doubled to 0.00385                     4.75%, 18/19     16.2%, 2/3
+================================================ ================ ================
+
+Each entry is the residual after calibration and the codes at the end of
+the run. Efficiency was 72 to 89% in every run, over the 60% row. The
+doubled trim units reach ss with bcs passives, but their steps near the
+middle code are 20 to 50% of tauN, so the trim a test sets at fast_hot's
+devices and passives lands 11% off 1.35 us, and ff with wcs passives still
+needs tauN at 0.46 times its middle value. The doubled fine step reaches
+neither corner fully and raises the residual at slow_cold to 4.32% (24
+cycles). The two corners need a trim span of 4.4:1 with steps of about
+10%, more than three bits give, or a bias current that does not follow
+rhigh, so the landed design stays and the case is listed
+(mixed:spec:residual_mixed).
 
 4. Comparator and dead time
 ===========================
