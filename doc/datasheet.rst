@@ -68,19 +68,28 @@ if done is high and the cycle fired with en high, and it saturates at 0 and
 ---------
 
 The one-shot fires on the rising clock edge if EN, RST_N and the bias-ready
-flag are high. Its ramp is a MIM capacitor charged by about 0.5 uA, 22.5
-times the 22 nA reference, and the pulse ends when the ramp passes the
-threshold of its trip inverter, near half the rail. The ramp stays full
-until the clock falls, which empties it and arms the next cycle, so a cycle
-cannot fire twice. The ladder starts when NON falls. Its ramp is charged
-from the same bias line (PB) by a source of the same size, up to a trip
-inverter of the same kind, and the code selects the ramp capacitance from
-MIM units, so tauP / tauN is a ratio of capacitors. Codes 0 to 4 are
-coarse steps of 17 to 29% (0.0199, 0.0239, 0.0284, 0.0354 and 0.0455) that
-reach below the 100 mV point, codes 5 to 28 step by 0.00164 from 0.0596 to
-0.0974, and codes 29 to 31 reach 0.225 (ladder bench, typical, ratios to
-the one-shot's first pulse). The dead-time block turns the pFET on a fixed delay after the nFET
-gate is sensed low, gates each driver by the other switch's sensed gate,
+flag are high. Its ramp is a 1.5 pF MIM capacitor charged from the shared
+bias line (PB) by about 0.55 uA, 25 times the 22 nA reference, and the
+pulse ends when the ramp passes the threshold of its trip inverter, near
+half the rail. The charge source is a base of seven fingers and three trim
+units of one, two and four fingers, each finger 10% of the current at the
+middle code and each unit switched off by its TRIM bit, so tauN runs from
+0.75 to 1.41 times its middle value over the eight codes. The ramp stays
+full until the clock falls, which empties it and arms the next cycle, so a
+cycle cannot fire twice. The ladder starts when NON falls. Its ramp is
+charged from PB by a copy of the one-shot's charge source, trim units
+included, up to a trip inverter of the same kind, and the code selects the
+ramp capacitance from MIM units, so tauP / tauN is a ratio of capacitors at
+every trim code and a trim set at test sets both times. Codes 0 to 4 are
+coarse steps of 18 to 32% (0.0207, 0.0245, 0.0289, 0.0356 and 0.0453) that
+reach below the 100 mV point, codes 5 to 28 step by 0.00219 from 0.0597 to
+0.1101, and codes 29 to 31 reach 0.234 (ladder bench, typical). These
+ratios are taken to the first pulse of the ladder bench's own one-shot,
+1500 ns at typical against 1372 ns in the oneshot bench, and in the
+converter the ratios at the fine codes are about 10% higher.
+
+The dead-time block turns the pFET on a fixed delay after the nFET gate is
+sensed low, gates each driver by the other switch's sensed gate,
 and strobes the comparator 2 ns after the pFET gate rises. The comparator's
 input stage is a common-gate pFET pair with its sources on LX and VOUT,
 powered only while it is strobed, ahead of a StrongARM latch, because a
@@ -102,50 +111,63 @@ When the pFET opens late, or in the dead time, the pFET drain-well junction
 conducts and X rises above VOUT. The vertical PNP of that junction sends
 part of the current to the substrate, and the off nFET sees X from gate to
 drain. The boost bench prints the highest V(LX) and the time above 1.65 V a
-cycle.
+cycle. Its figures hold on the boost bench's board, which puts the pad ESD
+(1.5 pF with 3 ohm), the inductor's winding capacitance (2 pF with
+10 ohm) and its core loss (20 kOhm) on LX. With less capacitance on LX the
+spike in the dead time rises higher.
 
 4. Performance
 ==============
 
 The converter figures below come from the boost runs of ``signoff run
-signoff/kaiboost.toml`` on commit 1ea83fa, at 200 mV open
-circuit and 40 cycles unless stated, with the calibration logic in Icarus.
-power_nfet, power_pfet, driver_n, driver_p and the comparator are simulated
-from their merged layout extractions with the switches' metal in series,
-and the one-shot, ladder, dead time and bias from their schematics. The
-table gives typical, slow_cold and fast_hot in that order.
+signoff/kaiboost.toml`` through ``.ci/run`` on commit 10bdda9, at 200 mV
+open circuit, 40 cycles and trim 4 unless stated, with the calibration
+logic in Icarus. power_nfet, power_pfet, driver_n, driver_p and the
+comparator are simulated from their merged layout extractions with the
+switches' metal in series, and the one-shot, ladder, dead time and bias
+from their schematics. The table gives typical, slow_cold and fast_hot in
+that order.
 
 ============================================ ===================== ===================== =====================
 Figure                                       typical               slow_cold             fast_hot
 ============================================ ===================== ===================== =====================
-efficiency                                   89.33%                88.74%                80.99%
-net storage power                            17.85 uW              17.63 uW              15.91 uW
-residual after calibration                   1.84%                 3.04%                 1.55%
-residual at code 16, before calibration      4.39%                 16.6%                 11.8%
-cycles to settle, dither                     8, 1 LSB              7, 1 LSB              18, 1 LSB
-control and gate drive                       0.478 uW              0.331 uW              1.312 uW
+efficiency                                   89.33%                88.39%                80.96%
+net storage power                            17.85 uW              17.39 uW              15.48 uW
+residual after calibration                   4.31%                 4.09%                 3.25%
+residual at code 16, before calibration      6.86%                 6.62%                 24.1%
+cycles to settle, dither                     2, 1 LSB              10, 1 LSB             12, 1 LSB
+control and gate drive                       0.479 uW              0.331 uW              1.301 uW
 of which calibration logic                   0.019 uW              0.009 uW              0.311 uW
 highest V(LX)                                1.61 V                1.69 V                1.46 V
-time above 1.65 V a cycle                    0 ns                  0.25 ns               0 ns
-net charge, 100 mV, 24 cycles                +166.0 pC             +189.4 pC             +81.0 pC
-residual at 100 mV, codes 3 and 4            18.3%                 23.3%                 15.7%
-net charge, 60 mV, 24 cycles                 +44.3 pC              +56.5 pC              -25.9 pC
-tauN, middle trim code                       1364 ns               1481 ns               1204 ns
+time above 1.65 V a cycle                    0 ns                  0.24 ns               0 ns
+net charge, 100 mV, 24 cycles                +166.7 pC             +188.3 pC             +76.9 pC
+residual at 100 mV, codes 3 and 4            17.9%                 18.3%                 15.4%
+net charge, 60 mV, 24 cycles                 +45.0 pC              +57.0 pC              -27.6 pC
+tauN, middle trim code                       1372 ns               1577 ns               1123 ns
 ============================================ ===================== ===================== =====================
 
-The residual after calibration over 10 mismatch samples at typical is 2.25
-to 3.65% in the same run. The tauN figures come from the oneshot bench
-(doc/crossings.rst). tauN follows the rail and the rhigh resistance, so at
-ff, 1.08 V, 70 C it is 26% short. Trimmed there to 1327 ns (trim 7), the
-code dithers between 28 and 29 with 18.4% residual, because the fine
-segment ends below the zero-current ratio at the low rail with fast
-devices (make crossings, doc/crossings.rst). The highest
-V(LX) is quoted with the kit's pnpMPA on the pFET drain, which counts the
-drain junction a second time.
+The control and gate-drive figures read the merged extraction of
+power_nfet, whose gate charge is 6.39 pC against 9.43 pC in Magic's flat
+netlist, so they read the gate drive about 73 nW low at 1.2 V and 20 kHz.
+The highest V(LX) holds on the boost bench's board of Section 3.3. The
+residual after calibration over 10 mismatch samples at typical is 2.04 to
+4.52% in the same run, and with typical devices at 1.08 V and 27 C it is
+2.95% at 89.93% efficiency. The tauN figures come from the oneshot bench
+(doc/crossings.rst). tauN follows the rail and the bias current, so a die
+is trimmed at test. With the trim that a test at 1.2 V and 27 C sets, the
+converter settles inside the fine segment of the code map with at most
+4.98% residual at 1.08 and 1.32 V and 0 and 70 C, for typical devices and
+for the devices and passives of slow_cold and fast_hot (make crossings,
+doc/crossings.rst). At the middle trim code fast devices at 1.08 V and
+70 C are 31% short of 1.35 us and give no usable run. With the
+passives set against the transistors the trim cannot reach 1.35 us
+(signoff/mixed.toml, listed in signoff/pending). The highest V(LX) is
+quoted with the kit's pnpMPA on the pFET drain, which counts the drain
+junction a second time.
 
 The drawn blocks meet their own rows on Magic's extraction (``signoff run
-signoff/CELL.toml``, through ``.ci/run`` on commit 23cd8d3 and for the
-comparator on commit 1ea83fa), as listed below.
+signoff/CELL.toml``, through ``.ci/run`` on commit 10bdda9), as listed
+below.
 
 ========== ================================ ============ ============ ============
 Block      Row                              typical      slow_cold    fast_hot

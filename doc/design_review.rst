@@ -32,7 +32,7 @@ signoff/kaiboost.toml on schematics, at the corner named.
        and the fine segment of the code map spans tauP / tauN of 0.07 to
        0.115.
      - oneshot bench at every trim code and corner (tauN at the middle trim
-       1364 / 1481 / 1204 ns at typical / slow_cold / fast_hot, 798 to 1807
+       1372 / 1577 / 1123 ns at typical / slow_cold / fast_hot, 1034 to 1929
        ns over the eight codes at typical, doc/crossings.rst); not within
        10% at fast_hot and the crossed corners (tauN_follows_rail)
    * - R2
@@ -102,9 +102,9 @@ signoff/kaiboost.toml on schematics, at the corner named.
      - One-shot and ladder run from a 0.4 to 1 uA mirror while active, so
        one LSB is one drawn unit capacitor, in a tapped chain with a 32:1
        select.
-     - ladder bench over 32 codes (tauP / tauN step 0.00164, worst step
-       0.012 LSB at typical; ratio at code 16 0.0825 to 0.0871 over 10
-       samples)
+     - ladder bench over 32 codes (tauP / tauN step 0.00219, worst step
+       0.014 LSB at typical; ratio at code 16 0.0795 to 0.0861 over 10
+       samples, commit 10bdda9)
    * - R9
      - 24 whole-converter runs at 8 minutes each, and ngspice capping the
        step at the print step.
@@ -204,10 +204,10 @@ with a failing case. Rows marked open stand in signoff/pending.
        the trim's range (doc/failures.rst, 3.15). The rail-bound trip is
        kept, and a die is trimmed at test.
      - open (tauN_follows_rail): oneshot bench, tauN at the middle trim
-       code 1235 / 1364 / 1492 ns at 1.08 / 1.20 / 1.32 V, typical
-       devices, and 1007 ns at ff, 1.08 V, 70 C; boost there at trim 7
-       dithers between codes 28 and 29 with 18.4% residual
-       (converter_ff_low_hot, doc/crossings.rst)
+       code 1239 / 1372 / 1504 ns at 1.08 / 1.20 / 1.32 V, typical
+       devices, and 936 ns at ff, 1.08 V, 70 C; boost there at its test
+       trim settles between codes 25 and 26 with 1.6% residual
+       (doc/crossings.rst)
    * - D4
      - The comparator's preamplifier is in triode at a common mode at the
        rail.
@@ -223,10 +223,10 @@ with a failing case. Rows marked open stand in signoff/pending.
      - high
      - One ramp whose capacitance the code selects from drawn MIM units, a
        1 pF MIM on its bias gate line, the one-shot's kind of mirror and trip.
-     - ladder bench: tauP / tauN step 0.00164 and worst step 0.016 / 0.024
-       / 0.051 LSB at typical / slow_cold / fast_hot; ratio at code 16
-       sigma 1.83% over 10 samples; zero-current code 17.4 / 22.1 / 10.8
-       (commutation, signoff run of commit 1ea83fa, 5 LSB or more inside
+     - ladder bench: tauP / tauN step 0.00219 and worst step 0.014 / 0.021
+       / 0.042 LSB at typical / slow_cold / fast_hot; ratio at code 16
+       sigma 2.68% over 10 samples; zero-current code 13.1 / 15.7 / 8.3
+       (commutation, signoff run of commit 10bdda9, 3 LSB or more inside
        the fine segment of codes 5 to 28)
    * - D6
      - No bench drove node X with real inductor current.
@@ -307,8 +307,8 @@ plan's numbers, and the plan was fixed.
        own bias line and ending at the one-shot's kind of trip, so tauP /
        tauN is a capacitor ratio at every rail.
      - ladder bench against the real one-shot at the eight corners of
-       signoff/crossings.toml: ratio_code16 0.0763 to 0.0828 while tauN at
-       its first pulse runs from 883 to 2107 ns (doc/crossings.rst); boost
+       signoff/crossings.toml: ratio_code16 0.0822 to 0.0898 while tauN at
+       its first pulse runs from 909 to 2183 ns (doc/crossings.rst); boost
        at slow_cold with the trim one step short in doc/crossings.rst
    * - F2
      - The planned measures alone leave a cycle at about 25 CPU s.
@@ -365,13 +365,13 @@ below are the findings that changed the design since.
    * - E1
      - Typical devices at 1.08 V dither between codes 28 and 29, 36.2% residual.
      - high
-     - The trim sets both ramps' charge current, and the fine step grows to 0.00195.
-     - residual_low_rail 3.20%; rail and temperature grid in doc/crossings.rst
+     - The trim sets both ramps' charge current, and the fine step grows to 0.00219.
+     - residual_low_rail 2.95% (commit 10bdda9); grid under 5% in doc/crossings.rst
    * - E2
-     - ss with bcs passives and ff with wcs: residual 19.2% and 27.4%.
+     - ss with bcs passives and ff with wcs: tauN beyond the trim's reach, residual over 14%.
      - high
      - None kept; three attempts in doc/failures.rst, 3.18.
-     - residual_mixed, signoff/mixed.toml (open)
+     - residual_mixed 24.2% and 27.3%, signoff/mixed.toml (open)
    * - E9
      - Control and gate-drive figures read the merged nFET's 6.39 pC against 9.43 pC flat.
      - medium

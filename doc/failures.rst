@@ -576,10 +576,15 @@ with 29.3% residual, 1.5 codes short, while the lowest case, typical and
 fast devices at 1.32 V and 0 C, sat at codes 7 and 8. The fine unit grew
 to 1.46 um square, a step of 0.00219 (ladder bench, typical), with the jump
 plates cut by the same charge, so codes 0 to 5 keep their times and the
-top of the fine segment rises by three steps. Fast devices at 1.08 V and
-70 C with the test trim (6) settle between codes 25 and 26; at the middle
-trim code, 31% short of 1.35 us, they still dither between 28 and 29 with
-20.8% residual, so a die must be trimmed at test.
+top of the fine segment rises by three steps. Every case of the grid then
+settles inside the fine segment with 1.4 to 4.98% residual, ss with wcs
+passives at 1.08 V and 70 C between codes 26 and 27 with 4.60%, and fast
+devices at 1.08 V and 70 C with their test trim (6) between 22 and 23
+with 3.15% (make crossings, doc/crossings.rst). The larger step costs
+margin at the sign-off corners: residual after calibration 4.31 / 4.09 /
+3.25% at typical / slow_cold / fast_hot and 2.04 to 4.52% over the 10
+mismatch samples, against 1.76 / 4.11 / 1.22% and 2.42 to 4.03% with the
+step of 0.00195 (signoff runs of commits 10bdda9 and 7f551a0).
 
 3.18 Passives against transistors
 ---------------------------------
@@ -592,18 +597,20 @@ nearest 1.35 us give 913 ns (trim 7) and 2140 ns (trim 0) (oneshot bench,
 signoff/mixed.toml corners). The boost bench's time grid first lost the
 time step at both, because the nFET turned off outside its fine window
 (2.22). Three designs were run at the two corners, 200 mV, 24 cycles,
-each with the trims nearest 1.35 us (signoff sim signoff/mixed.toml boost).
+each with the trims nearest 1.35 us (signoff sim signoff/mixed.toml boost),
+and the landed design once more in the signoff run of commit 10bdda9.
 
 ================================================ ================ ================
 Design                                           ss, bcs          ff, wcs
 ================================================ ================ ================
-trim on both ramps, fine step 0.00195           19.2%, 28/29     27.4%, 2/3
+trim on both ramps, fine step 0.00195            19.2%, 28/29     27.4%, 2/3
+trim on both ramps, fine step 0.00219 (landed)   24.2%, 28/29     27.4%, 2/3
 trim units doubled, 0.62 to 2.6 times the middle 2.26%, 13/14     15.5%, 4/5
 fine step doubled to 0.00385                     4.75%, 18/19     16.2%, 2/3
 ================================================ ================ ================
 
 Each entry is the residual after calibration and the codes at the end of
-the run. Efficiency was 72 to 89% in every run, over the 60% row. The
+the run. Efficiency was 71.6 to 89.3% in every run, over the 60% row. The
 doubled trim units reach ss with bcs passives, but their steps near the
 middle code are 20 to 50% of tauN, so the trim a test sets at fast_hot's
 devices and passives lands 11% off 1.35 us, and ff with wcs passives still
